@@ -1,0 +1,49 @@
+# north-rail build and checks
+
+PYTHON ?= .venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/north_rail.toml
+REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiescent noise startup
+
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all venv tables netlists unit signoff test pending clean
+
+all: netlists
+	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
+	cat build/signoff/north_rail.sim.*/spec/table.md
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+tables: venv
+	$(PYTHON) tools/tables.py --out build/tables
+
+# The divider is generated; the committed copy must equal a fresh one
+netlists: venv
+	mkdir -p build/netlists
+	$(PYTHON) tools/gen_divider.py --out build/netlists/nr_divider.spice
+	diff -u ip/nr_divider.spice build/netlists/nr_divider.spice
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* north-rail fast loop gain, Tian probe between vout and vsense, slow loop closed
+.include ../ip/north_rail.spice
+.include common.spice
+
+.param cload=100p iload=50u
+vsup vdd 0 {vdd}
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout vsense vset vset north_rail_core
+cload vout 0 {cload}
+iload vout 0 {iload}
+vprobe vout vsense dc 0 ac 0
+iprobe 0 vsense dc 0 ac 0
+
+.control
+alter vprobe acmag=1
+ac dec 40 10 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+let voltage_ratio = -ac1.v(vout)/ac1.v(vsense)
+let current_ratio = -i(vprobe)/(i(vprobe)+1)
+let return_ratio = (voltage_ratio*current_ratio-1)/(2+voltage_ratio+current_ratio)
+set wr_singlescale
+wrdata loop_fast.txt return_ratio
+.endc

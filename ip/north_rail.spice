@@ -1,0 +1,23 @@
+* north-rail top level
+
+* Leaves wired as in the macro, with the two loop-break points (vsense, ota_out) brought out for the loop benches
+.subckt north_rail_core vdd vss vref trim0 trim1 trim2 trim3 trim4 vout vsense ota_out vset
+xpass vdd gate vout nr_pass
+xfast vdd vss vset vsense vout gate nbias nr_fast
+xota vdd vss vref fb ota_out nbias nr_ota
+xbias vdd vss nbias gate vset vout nr_bias
+xdivider vdd vss vout fb trim0 trim1 trim2 trim3 trim4 nr_divider
+
+* estimated wire loads
+cwire_gate gate vss 40f
+cwire_vset vset vss 15f
+cwire_ota ota_out vss 5f
+cwire_fb fb vss 15f
+cwire_nbias nbias vss 30f
+cwire_vout vout vss 60f
+cwire_vsense vsense vss 10f
+.ends
+
+.subckt north_rail vdd vss vref trim0 trim1 trim2 trim3 trim4 vout
+xcore vdd vss vref trim0 trim1 trim2 trim3 trim4 vout vout vset vset north_rail_core
+.ends

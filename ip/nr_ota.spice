@@ -1,0 +1,61 @@
+* nr_ota: slow-loop amplifier, two-stage with Cc returned to a cascode source
+
+.subckt nr_ota vdd vss vref fb vset nbias
+
+* input pair
+* gm/ID 26 at 0.47 uA, 48 um2 a device for flicker noise and offset
+XM1 cas1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* matched to XM1, 110 mV over Vdsat at the slow corner
+XM2 cas2 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+
+* input cascodes
+* gm/gds 113 at the slow corner, weak inversion to keep the source high
+XM1C mirror vcas cas1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* matched to XM1C, its source is the low-impedance return of Cc
+XM2C first vcas cas2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+
+* cascoded mirror load
+* 0.026 uA/um, same density as XM6 so the mirror node sits at the level of first
+XM3 load1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
+* matched to XM3, Vsd 0.11 V and 67 mV over Vdsat at the slow corner
+XM4 load2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
+* weak inversion, gm/gds 160 at the slow corner
+XM3C mirror pbias load1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* matched to XM3C, 0.43 V across it at the slow corner
+XM4C first pbias load2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+
+* tail
+* unit mirror of nbias, 1 uA, 64 mV over Vdsat at the slow corner
+XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sinks the current that XM11 feeds into the tail, 0.21 of the unit
+XM5B tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output stage
+* 0.025 uA/um, Vdsat 46 mV so vset reaches 1.05 V at the slow corner with 54 mV to spare
+XM6 vset first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+* unit mirror of nbias, 1 uA load
+XM7 vset nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode bias
+* 0.21 of the unit, sets the PMOS bias current
+XM8 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt cascode on XM8, gm/gds 58, keeps pbias current flat against vdd
+XM8C pbias nbias sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA/um strong inversion, sits 0.12 to 0.15 V above the cascode Vsg
+XM9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* matched to XM9, long channel for a stiff vcas current
+XM10 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* regular-Vt diode on the tail, 0.15 V above the lvt cascode Vgs
+XM11 vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* compensation
+* 10 pF, GBW about 210 kHz with the input pair gm of 12 uS
+XCC vset cas2 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+* The cascode sources still move with vdd by about 1 %. This copy of Cc on the
+* other side makes that movement common mode, so it cancels in the mirror.
+XCD cas1 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+* Cancels the ripple current that the gate capacitance of XM6 draws from first.
+* About 15 fF, tuned at the slow corner.
+XCX mirror vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+
+.ends nr_ota

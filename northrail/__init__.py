@@ -1,0 +1,1 @@
+"""Measurements, trim procedure and model of the north-rail regulator."""

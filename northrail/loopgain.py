@@ -1,0 +1,102 @@
+"""Phase margin of a return ratio written by a loop bench."""
+
+import argparse
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_return_ratio(path):
+    """Frequency and complex return ratio from an ngspice wrdata file (frequency, real, imaginary)."""
+    try:
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if rows and not _is_number(rows[0][0]):
+        rows = rows[1:]
+    if len(rows) < 3:
+        raise MeasurementError(f"{path} holds {len(rows)} data rows, too few for a loop gain")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasurementError(f"{path} has a line that is not three numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} is not rows of frequency, real and imaginary parts")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError(f"{path} has frequencies that do not rise")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def _is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
+def phase_margin(frequency, ratio):
+    """Margin at the highest-frequency falling 0 dB crossing of the return ratio.
+
+    With the other loop closed, the ratio can rise through 0 dB at low frequency before it falls
+    through it near the real crossover, so only the last falling crossing counts. Negative feedback
+    has phase 0 at low frequency in this convention, and the margin is 180 degrees plus the phase
+    there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    gain = 20 * np.log10(np.abs(ratio))
+    phase = np.unwrap(np.angle(ratio))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    falling = np.nonzero((gain[:-1] >= 0) & (gain[1:] < 0))[0]
+    if len(falling) == 0:
+        raise MeasurementError("the return ratio never falls through 0 dB")
+    index = falling[-1]
+    share = gain[index] / (gain[index] - gain[index + 1])
+    logs = np.log10(frequency[index:index + 2])
+    crossover = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+    phase_deg = np.degrees(phase[index] + share * (phase[index + 1] - phase[index]))
+    # Wrapped into (-180, 180], so a loop that is positive feedback at the crossover reads negative
+    margin = (180.0 + phase_deg + 180.0) % 360.0 - 180.0
+    return margin, crossover
+
+
+def gain_margin(frequency, ratio, crossover):
+    """Gain below 0 dB where the phase first reaches -180 degrees above the crossover, or None."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase -= 360 * np.round(phase[0] / 360)
+    gain = 20 * np.log10(np.abs(ratio))
+    for index in np.nonzero(frequency[:-1] >= crossover)[0]:
+        if phase[index] > -180 >= phase[index + 1]:
+            share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+            return -(gain[index] + share * (gain[index + 1] - gain[index]))
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print pm_deg, ugf_hz and gm_db of a return ratio file.")
+    parser.add_argument("path")
+    args = parser.parse_args(argv)
+    try:
+        frequency, ratio = read_return_ratio(args.path)
+        margin, crossover = phase_margin(frequency, ratio)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"pm_deg = {margin:.6g}")
+    print(f"ugf_hz = {crossover:.6g}")
+    below = gain_margin(frequency, ratio, crossover)
+    if below is not None:
+        print(f"gm_db = {below:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

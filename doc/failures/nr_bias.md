@@ -1,0 +1,41 @@
+# nr_bias: design failures
+
+## Hold node did not follow the supply ramp
+
+In the first start-up circuit the hold node was pulled up only by the stack of five long lvt
+devices. During a 10 us ramp at the slow corner it reached 0.15 V and then fell, so the pass-gate
+switch never closed and the core started by leakage near 1.14 V, after the end of the ramp.
+The stack gives 0.35 nA at 0.6 V of supply and 3.9 nA at 0.8 V there, too little to charge the
+gates on hold at the rate of the ramp. A 0.29 pF MIM capacitor from vdd to hold now drags it up during
+the ramp (about 35 nA) and draws nothing at DC. The stack stays for DC start-up and slow ramps.
+
+## Resistor voltage lagged while the start device was on
+
+With the start device from pmirror to vss, the resistor voltage passed 10 mV only at 0.62 V of
+supply in the fast corner, above the 0.6 V at which the pass device can conduct. The device held
+pmirror low, which starved the K = 4 device of drain voltage, so little current reached the
+resistor until hold fell. Its source now sits on rtop. The start current then flows through the
+resistor and the mirror at once, the core conducts from 0.50 V (fast) and 0.59 V (slow), and the
+device sits at negative Vgs once hold is low.
+
+## Pass-gate switch leaked at the fast corner
+
+The first pass-gate switch, pfet_01v8_lvt W 1 L 0.35, leaked 0.18 uA with its gate at vdd at
+ff, 70 C. That is a real error current on the pass gate. At L 1 the leakage is 2.5 nA for each
+um of width, so the switch is now W 8 L 1 (4 nA).
+
+## Bias current moved 10 % over the supply range
+
+With L 2 devices everywhere in the core, nbias moved from 0.97 to 1.07 uA between 1.15 and 1.5 V
+at typical, because the drains of the K = 4 device and the mirror outputs follow vdd. L 4 for
+the lvt mirror brings this to 7 % (0.97 to 1.04 uA). L 4 on the NMOS pair helped less and put
+2 pF on ncore, which slowed the release of hold, so the NMOS stayed at L 2 and the pull-up stack
+took its gates from nbias instead of ncore.
+
+## Hold falls early on very slow ramps
+
+This is not a failure, but it is the case to know. On a 1 ms ramp the coupling capacitor gives
+almost nothing, the core's own leakage lifts ncore, and hold falls at 0.41 to 0.49 V of supply,
+before the resistor reaches 10 mV (0.41 to 0.59 V). The core still conducts well before the
+pass device can (0.9 V slow, 0.6 V fast), and at DC the zero state is not stable, because the
+stack pulls hold up with nbias at zero and hold starts the core.

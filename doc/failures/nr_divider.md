@@ -1,0 +1,24 @@
+# nr_divider: design failures
+
+## The tree put a pole near 100 kHz on the string
+
+In an AC run from vout to fb at code 16, the first divider fell 3 dB at 97 kHz and lagged 54
+degrees at 130 kHz, the slow loop's planned crossover. The resistance of the tree was
+as planned (13 kOhm a level at the slow corner). The cause is its capacitance: every mux of a
+binary tree has one switch on, so 31 NMOS channels of W 50 L 1 (about 0.43 pF each, 13 pF in all)
+hang on the taps, and the string sees them through about 110 kOhm. Smaller switches would miss
+the 20 kOhm a level, and a decoded tree with one path on would still leave the five path
+switches (about 2 pF).
+
+Two MIM capacitors of 75 by 75 um (11 pF each) now run from vout to taps 8 and 24, which makes a
+compensated divider. At 130 kHz the lag is 1 to 4 degrees at codes 0, 16 and 31 and every
+corner. At 1 MHz it is 10 degrees typical and 29 degrees slow, where the tree's own resistance
+meets its channel capacitance behind the taps. The capacitors load vout with about 9 pF at
+100 kHz and 6.5 pF at 5 MHz through the string, and take 11,250 um2 of MIM area.
+
+## Tree resistance read at a fixed 0.95 V output
+
+With vout held at 0.95 V for every code, code 0 puts its tap at 0.64 V instead of 0.6 V, and
+the tree reads 194 kOhm at the slow corner (56 kOhm near 0.6 V). In the regulator fb sits at
+0.6 V for every code, so the committed bench drives each code from its nominal output (0.886 V,
+0.95 V and 1.014 V) and reads the resistance with the selected tap near 0.6 V.
