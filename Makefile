@@ -26,7 +26,7 @@ tables: venv
 # The divider is generated; the committed copy must equal a fresh one
 netlists: venv
 	mkdir -p build/netlists
-	$(PYTHON) tools/gen_divider.py --out build/netlists/nr_divider.spice
+	$(PYTHON) tools/gen_divider.py build/netlists/nr_divider.spice > /dev/null
 	diff -u ip/nr_divider.spice build/netlists/nr_divider.spice
 
 unit: venv

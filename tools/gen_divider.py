@@ -7,7 +7,7 @@ below the code-16 tap. The script searches the unit counts near that point for t
 (units in total, units below tap 16) whose code-16 output is closest to 0.95 V with a step
 closest to 4 mV, then sizes the unit length for about 475 kOhm in total at typical.
 It prints the counts and the ideal output of every code, and writes the netlist with the
-trim inverters, the string, the five-level tree and the feed-forward capacitors.
+trim inverters, the string, the one-hot decoder and the tap switches.
 
 Usage: python3 tools/gen_divider.py [output path]
 """
@@ -30,14 +30,12 @@ HEAD_OHM_UM = 345.83
 HEAD_WIDTH_EXTRA = 0.1558
 LENGTH_EXTRA = 0.247
 
-SWITCH_N = "w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58"
-SWITCH_P = "w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SWITCH_N = "w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"
 INVERTER_N = "w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_P = "w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
-
-# feed-forward capacitors from vout into the tap region
-FEEDFORWARD_TAPS = (8, 24)
-FEEDFORWARD_SIDE = 75
+# NAND pull-downs in series are twice as wide, to keep the edges of static gates alike
+NAND_N = "w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+LOW_BITS = 2
 
 
 def output(total, below):
@@ -87,6 +85,25 @@ def string_nodes(total, below_mid):
     return names
 
 
+def literals(code, bits):
+    """Trim pins or their complements that are high for this code."""
+    return [f"trim{bit}" if code >> bit & 1 else f"trim{bit}_n" for bit in bits]
+
+
+def decode_line(lines, name, inputs):
+    """A static AND of the inputs into node name, as a NAND and an inverter; returns name."""
+    stack = f"{name}_b"
+    previous = "vss"
+    for index, node in enumerate(inputs):
+        drain = stack if index == len(inputs) - 1 else f"{name}_s{index}"
+        lines.append(f"xdn{name}_{index} {drain} {node} {previous} vss sky130_fd_pr__nfet_01v8 {NAND_N}")
+        lines.append(f"xdp{name}_{index} {stack} {node} vdd vdd sky130_fd_pr__pfet_01v8_lvt {INVERTER_P}")
+        previous = drain
+    lines.append(f"xdi{name}_n {name} {stack} vss vss sky130_fd_pr__nfet_01v8 {INVERTER_N}")
+    lines.append(f"xdi{name}_p {name} {stack} vdd vdd sky130_fd_pr__pfet_01v8_lvt {INVERTER_P}")
+    return name
+
+
 def netlist(total, below_mid, length):
     below_top = below_mid + MID_CODE
     lines = [
@@ -94,8 +111,6 @@ def netlist(total, below_mid, length):
         f"* {total} res_high_po units of w {UNIT_WIDTH} l {length}, tap k has {below_top} - k units below it",
         "",
         "* Each group carries one sizing comment, since every device of a group is the same.",
-        "",
-        "* The tree is picked by bits, trim0 first: bit 1 passes the odd input, bit 0 the even.",
         "",
         f".subckt nr_divider vdd vss vout fb {' '.join(f'trim{bit}' for bit in range(BITS))}",
         "",
@@ -119,34 +134,30 @@ def netlist(total, below_mid, length):
 
     lines += [
         "",
-        "* transmission-gate tree",
-        "* NMOS halves lvt W 50 L 1, about 13 kOhm a level at the slow corner with 0.6 V on the switch;",
-        "* PMOS halves minimal, since they barely conduct at 0.6 V",
+        "* predecode",
+        "* static AND gates, a NAND and an inverter each; every output but one rests at vss",
     ]
-    inputs = [f"tap{code}" for code in range(CODES)]
-    for bit in range(BITS):
-        outputs = []
-        for pair in range(len(inputs) // 2):
-            node = "fb" if len(inputs) == 2 else f"level{bit + 1}_{pair}"
-            even, odd = inputs[2 * pair], inputs[2 * pair + 1]
-            name = f"{bit + 1}_{pair}"
-            lines.append(f"xne{name} {even} trim{bit}_n {node} vss sky130_fd_pr__nfet_01v8_lvt {SWITCH_N}")
-            lines.append(f"xpe{name} {even} trim{bit} {node} vdd sky130_fd_pr__pfet_01v8_lvt {SWITCH_P}")
-            lines.append(f"xno{name} {odd} trim{bit} {node} vss sky130_fd_pr__nfet_01v8_lvt {SWITCH_N}")
-            lines.append(f"xpo{name} {odd} trim{bit}_n {node} vdd sky130_fd_pr__pfet_01v8_lvt {SWITCH_P}")
-            outputs.append(node)
-        inputs = outputs
+    low = [decode_line(lines, f"low{index}", literals(index, range(LOW_BITS))) for index in range(2 ** LOW_BITS)]
+    high_bits = range(LOW_BITS, BITS)
+    high = [decode_line(lines, f"high{index}", literals(index << LOW_BITS, high_bits)) for index in range(2 ** len(high_bits))]
 
     lines += [
         "",
-        "* feed-forward",
-        "* Every mux of the tree has one switch on, so 31 NMOS channels (about 13 pF) hang on the taps",
-        "* and put a pole near 100 kHz on the string. Two MIM capacitors from vout into the tap region",
-        "* make a compensated divider. Their size was set in an AC run of the divider at the three",
-        "* corners and codes 0, 16 and 31, for a flat response within a few degrees at 130 kHz.",
+        "* one-hot tap select",
+        "* Only the selected switch has its gate at vdd. In a binary tree every mux holds one switch on,",
+        "* and the 31 gates at vdd coupled supply ripple into the taps through their channel capacitance.",
     ]
-    for code in FEEDFORWARD_TAPS:
-        lines.append(f"xfeed{code} vout tap{code} sky130_fd_pr__cap_mim_m3_1 w={FEEDFORWARD_SIDE} l={FEEDFORWARD_SIDE}")
+    for code in range(CODES):
+        decode_line(lines, f"select{code}", [low[code % len(low)], high[code // len(low)]])
+
+    lines += [
+        "",
+        "* tap switches",
+        "* NMOS lvt W 20 L 1, about 30 kOhm at the slow corner with 0.6 V on the switch, one in the path;",
+        "* no PMOS half, since it barely conducts at 0.6 V and its off gate at vdd would add ripple",
+    ]
+    for code in range(CODES):
+        lines.append(f"xswitch{code} tap{code} select{code} fb vss sky130_fd_pr__nfet_01v8_lvt {SWITCH_N}")
 
     lines += ["", ".ends nr_divider", ""]
     return "\n".join(lines)
