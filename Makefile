@@ -6,12 +6,13 @@ CONFIG := signoff/north_rail.toml
 REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiescent noise startup
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
+space := $(subst ,, )
 
 .PHONY: all venv tables netlists unit signoff test pending clean
 
 all: netlists
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
-	cat build/signoff/north_rail.sim.*/spec/table.md
+	cat build/signoff/north_rail.sim.$(subst $(space),+,$(REGULATOR_BENCHES))/spec/table.md
 
 venv: .venv/.done
 

@@ -3,9 +3,11 @@ Design review
 
 The plan was read before any design work by reviewers who had no part in it. They worked concrete
 cases through it (headroom, range, stability and start-up at the worst corner) and reported only
-faults that they could show. A second read of the plan added SR-1. The table keeps each finding,
+faults that they could show. A second read of the plan added SR-1. Three more cases came
+out of the first simulations of the whole regulator (RUN-1 to RUN-3). The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
-``signoff/north_rail.toml``.
+``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,9 @@ what was done about it, and the bench or run that covers it. Bench names are tho
        loop has about 0 degrees of margin.
      - Serious
      - A bias-mirrored minimum load of about 8 uA on vout. The loop benches also run with no
-       external load.
+       external load. Not closed: with 10 uA in the pass device the fast loop has about
+       2 degrees at 100 pF (typical), because pfet_01v8 reaches a gm/ID of only 14 there.
+       Adaptive bias of the fast stage is the expected remedy.
      - ``loop_fast`` and ``loop_slow`` at iload 0 (rows ``*_no_load``), ``quiescent``
        (row ``quiescent_ripple``), ``startup``
    * - DR-5
@@ -79,5 +83,31 @@ what was done about it, and the bench or run that covers it. Bench names are tho
      - Typical, 50 uA, 100 pF. An output-branch cascode carrying the same current that sets Gm
        is too weak a current buffer for Cm, and the fast loop's margin stays near 20 to 25 degrees.
      - Serious
-     - See the fast stage's entry in ``doc/failures/nr_fast.md``.
-     - ``loop_fast`` at 50 uA and 100 pF
+     - Confirmed in one AC run (31 degrees at best). Cm now returns straight to the pass gate
+       through a res_high_po nulling resistor (7.2 pF, about 6 kOhm), with no cascode in the
+       pull-up, which also frees the gate to reach vdd - 0.2 V at the fast corner.
+     - ``loop_fast`` at every corner and load point
+   * - RUN-1
+     - PSR at 1 kHz, every corner. The binary trim tree holds 31 NMOS gates at vdd, whose channel
+       capacitance couples supply ripple into the taps, so the slow loop moves vout (38 to
+       41 dB).
+     - Serious
+     - One-hot tap select from a static decoder, one switch in the path. The feed-forward
+       capacitors that the tree's capacitance had needed are gone.
+     - ``psr`` at every corner and both supplies
+   * - RUN-2
+     - Start-up, 10 us ramp, 100 pF. The overshoot spike path held the gate up while vout rose at
+       0.1 V/us, the slow loop wound up, and vout peaked at 1.10 to 1.23 V (typical).
+     - Serious
+     - The overshoot path's coupling time constant is now 45 ns, so a start-up rise stays in its
+       dead zone. The fast corner at 100 pF and code 31 is still open (1.21 V), see
+       ``doc/failures/nr_fast.md``.
+     - ``startup`` (row ``startup_peak``)
+   * - RUN-3
+     - Load step at 0 pF. The fast stage slews at 9.7 uA, and the gate needs about 30 uA to move
+       across Cm within the edge, so overshoot reaches 86 to 113 mV.
+     - Serious
+     - Capacitively coupled spike paths in both directions, each with a dead zone so that it
+       adds no rest current or small-signal gain. At the fast corner the lvt overshoot mirror
+       still leaks 2 to 3 uA at rest.
+     - ``load_step`` at 0 and 100 pF, every corner

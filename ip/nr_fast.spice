@@ -38,24 +38,27 @@ xcomp vout comp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xnull comp gate vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * spike path reference
-* quarter unit, 0.25 uA into a PMOS diode for the undershoot detector and the overshoot offset
-xpref pref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* lvt diode at 0.25 uA/um
-xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two half units of nbias, 1 uA into a PMOS diode for the undershoot detector and the overshoot offset
+xpref pref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* lvt diode, 0.5 uA/um a unit
+xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
 * overshoot spike path
 * A rising vout kicks the detector through its capacitor, and its mirror lifts the gate. The offset
-* source carries 1.2 times the detector's rest current, so the mirror is off at rest and the path
-* adds no quiescent current and no small-signal gain.
-* 0.8 pF, about 1 us with the bias resistor, so load edges pass and the slow loop does not
+* source carries 1.5 times the detector's rest current, so the mirror is off at rest and the path
+* adds neither quiescent current nor small-signal gain. At 1.2 times a mismatch sample turned the
+* mirror on for good and the regulator lost 500 uA, so the margin stays at 1.5 with 1 uA devices.
+* 0.8 pF with about 55 kOhm, 45 ns. A load edge moves vout at 1 V/us or more and kicks the path, while
+* the start-up rise of about 0.1 V/us stays inside the dead zone. At 0.25 us the path held vout back
+* during start-up and the slow loop wound up to 1.15 to 1.3 V.
 xdet_up_cap vout kick_up sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* about 0.9 MOhm to nbias
-xdet_up_bias nbias kick_up vss sky130_fd_pr__res_high_po w=0.35 l=1000
-* quarter unit, 0.25 uA at rest
-xdet_up kick_up_d kick_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 1.2 times the detector from the pref mirror
-xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.78 ps=2.78
-* short lvt mirror, 1 to 48, fast enough for a 100 ns edge
+* about 55 kOhm to nbias
+xdet_up_bias nbias kick_up vss sky130_fd_pr__res_high_po w=0.35 l=60
+* two half units, 1 uA at rest
+xdet_up kick_up_d kick_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* three units of the pref diode, 1.5 uA
+xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* L 0.5 lvt, 1 to 48; shorter lvt leaks at rest when fast and hot
 xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 48 units of xkick_up_diode
 xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
@@ -63,15 +66,16 @@ xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as
 * undershoot spike path
 * 0.8 pF, as the overshoot detector
 xdet_dn_cap vout kick_dn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* about 0.9 MOhm to pref
-xdet_dn_bias pref kick_dn vss sky130_fd_pr__res_high_po w=0.35 l=1000
-* copy of xpref_diode, 0.25 uA at rest
-xdet_dn kick_dn_d kick_dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.2 times the detector from nbias
-xoffset_dn kick_dn_d nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* short mirror, 1 to 48
-xkick_dn_diode kick_dn_d kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 48 units of xkick_dn_diode
-xkick_dn gate kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
+* about 0.28 MOhm to pref
+xdet_dn_bias pref kick_dn vss sky130_fd_pr__res_high_po w=0.35 l=300
+* two units of the pref diode, 1 uA at rest
+xdet_dn kick_dn_d kick_dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* three half units of nbias, 1.5 uA
+xoffset_dn kick_dn_d nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* The mirror gate starts from vss at every kick, so it is short: 16 units at L 0.15 charge about
+* ten times faster than 48 at L 0.5, and the undershoot at 100 pF fell by 10 mV.
+xkick_dn_diode kick_dn_d kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 units of xkick_dn_diode
+xkick_dn gate kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 
 .ends nr_fast

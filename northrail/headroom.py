@@ -1,37 +1,27 @@
 """Operating-point report: Vds - Vdsat of every MOSFET and the pass device's drive."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .netlist import mosfets
-
-ROOT = Path(__file__).resolve().parent.parent
+from .spice import ROOT, SimulationError, regulator, run, signoff_paths
 GATE_FLOOR = 0.15
 LOAD = "500u"
-# Switches and logic are judged by their own benches, not by saturation headroom
-SWITCHING = ("xdivider.", "xbias.xhold")
+# Switches, logic and the spike paths' offset sources are not judged by saturation headroom. The offset
+# sources carry more than their detectors at rest, so they sit in triode by design.
+SWITCHING = ("xdivider.", "xbias.xsg", "xbias.xsv", "xfast.xoffset_")
 IDLE_CURRENT = 1e-9
 
 
-class ReportError(Exception):
+class ReportError(SimulationError):
     pass
 
 
 def deck(header, netlist, probes):
     prints = "\n".join(f"print {probe}" for probe in probes)
     return f"""* north-rail operating point at 500 uA
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT / 'ip' / 'north_rail.spice'}"
-.include "{ROOT / 'bench' / 'common.spice'}"
-
-vsup vdd 0 {{vdd}}
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
-iload vout 0 {LOAD}
-
+{regulator(header, netlist, LOAD)}
 .control
 op
 print v(vout) v(vdd) v(xdut.xcore.gate)
@@ -54,36 +44,28 @@ def parse(text, names):
     return values
 
 
-def headroom(vds, vdsat, device):
+def headroom(vds, vdsat):
     """Vds - Vdsat in the device's own sense (a PMOS reads negative Vds and positive Vdsat in BSIM4)."""
     return abs(vds) - abs(vdsat)
 
 
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"headroom: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    text = Path(netlist).read_text() + (ROOT / "ip" / "north_rail.spice").read_text()
-    devices = mosfets(text, "north_rail", "xdut")
-    probes = [f"@{vector}[{quantity}]" for vector, _, _ in devices for quantity in ("vds", "vdsat", "id")]
-    (folder / "headroom.sp").write_text(deck(header, netlist, probes))
-    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "headroom.log").write_text(done.stdout + done.stderr)
-    try:
-        if done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stdout + done.stderr):
-            raise ReportError("ngspice failed; see headroom.log")
-        values = parse(done.stdout, ["v(vout)", "v(vdd)", "v(xdut.xcore.gate)", *probes])
-    except ReportError as error:
+        header, netlist, folder = signoff_paths("headroom")
+        folder = Path(folder)
+        text = Path(netlist).read_text() + (ROOT / "ip" / "north_rail.spice").read_text()
+        devices = mosfets(text, "north_rail", "xdut")
+        probes = [f"@{vector}[{quantity}]" for vector, _, _ in devices for quantity in ("vds", "vdsat", "id")]
+        output = run(folder, "headroom", deck(header, netlist, probes), timeout=600)
+        values = parse(output, ["v(vout)", "v(vdd)", "v(xdut.xcore.gate)", *probes])
+    except SimulationError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
 
     rows, judged = [], []
     for vector, device, path in devices:
         vds, vdsat, current = (values[f"@{vector}[{quantity}]"] for quantity in ("vds", "vdsat", "id"))
-        margin = headroom(vds, vdsat, device)
+        margin = headroom(vds, vdsat)
         switching = any(part in path for part in SWITCHING) or abs(current) < IDLE_CURRENT
         rows.append(f"{path:40s} {device:14s} {current * 1e6:10.3f} uA  vds {vds:+.3f}  vdsat {vdsat:.3f}  margin {margin * 1000:7.1f} mV" + "  (switch or idle)" * switching)
         if not switching:

@@ -1,20 +1,17 @@
 """Production trim: measure at mid-code, compute the code, verify one step."""
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 from . import divider
+from .spice import SimulationError, regulator, run, signoff_paths
 
 TARGET = 0.95
 MID_CODE = 16
 LOADS_UA = (50, 500)
-ROOT = Path(__file__).resolve().parent.parent
 
 
-class TrimError(Exception):
+class TrimError(SimulationError):
     pass
 
 
@@ -81,15 +78,7 @@ def deck(code, header, netlist):
     prints = " ".join(f"vout_{load}u" for load in LOADS_UA)
     lets = "\n".join(f"let vout_{load}u = v(vout)[{index}]" for index, load in enumerate(LOADS_UA))
     return f"""* north-rail trim run
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT / 'ip' / 'north_rail.spice'}"
-.include "{ROOT / 'bench' / 'common.spice'}"
-
-vsup vdd 0 {{vdd}}
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
-iload vout 0 {LOADS_UA[0]}u
-.param code={code}
+{regulator(header, netlist, f"{LOADS_UA[0]}u")}.param code={code}
 
 .control
 dc iload {sweep}
@@ -102,30 +91,20 @@ print {prints}
 
 class Simulator:
     def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.folder, self.header, self.netlist = folder, header, netlist
         self.runs = 0
 
     def __call__(self, code):
         self.runs += 1
-        path = self.folder / f"trim_code{code}.sp"
-        path.write_text(deck(code, self.header, self.netlist))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=1200)
-        (self.folder / f"trim_code{code}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-            raise TrimError(f"ngspice failed at code {code}; see {path.with_suffix('.log').name}")
-        return parse_outputs(done.stdout)
+        return parse_outputs(run(self.folder, f"trim_code{code}", deck(code, self.header, self.netlist)))
 
 
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"trim: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
-    simulator = Simulator(folder, header, netlist)
-    try:
+        header, netlist, folder = signoff_paths("trim")
+        simulator = Simulator(folder, header, netlist)
         untrimmed, code, outputs = trim(simulator)
-    except TrimError as error:
+    except SimulationError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"untrimmed_mv = {1000 * untrimmed:.6g}")

@@ -10,8 +10,8 @@ hang on the taps, and the string sees them through about 110 kOhm. Smaller switc
 the 20 kOhm a level, and a decoded tree with one path on would still leave the five path
 switches (about 2 pF).
 
-Two MIM capacitors of 75 by 75 um (11 pF each) now run from vout to taps 8 and 24, which makes a
-compensated divider. At 130 kHz the lag is 1 to 4 degrees at codes 0, 16 and 31 and every
+Two MIM capacitors of 75 by 75 um (11 pF each) from vout to taps 8 and 24 made a compensated
+divider. At 130 kHz the lag is 1 to 4 degrees at codes 0, 16 and 31 and every
 corner. At 1 MHz it is 10 degrees typical and 29 degrees slow, where the tree's own resistance
 meets its channel capacitance behind the taps. The capacitors load vout with about 9 pF at
 100 kHz and 6.5 pF at 5 MHz through the string, and take 11,250 um2 of MIM area.
@@ -22,3 +22,18 @@ With vout held at 0.95 V for every code, code 0 puts its tap at 0.64 V instead o
 the tree reads 194 kOhm at the slow corner (56 kOhm near 0.6 V). In the regulator fb sits at
 0.6 V for every code, so the committed bench drives each code from its nominal output (0.886 V,
 0.95 V and 1.014 V) and reads the resistance with the selected tap near 0.6 V.
+
+## The tree coupled supply ripple into fb
+
+In the closed regulator the supply rejection at 1 kHz was only 38 to 41 dB at every corner, while fb
+barely moved. The divider tap itself moved, by -74 dB against vout's -39 dB. In a binary tree every
+mux holds one switch on, so 31 NMOS gates sit at vdd, and their channel capacitance (about 13 pF)
+injects supply ripple into taps seen through about 110 kOhm. The slow loop holds fb still and moves
+vout instead. Five times smaller switches raised the figure to 54 dB, which confirmed the cause.
+
+The divider now selects its tap one-hot. A static decoder (two and three bit predecoders, then a
+two-input AND for each code) drives 32 NMOS lvt switches of W 20 L 1 from the taps to fb, and only
+the selected switch has its gate at vdd. The path holds one switch, so it reads about 30 kOhm at the
+slow corner. The PMOS halves are gone, since their off gates at vdd would couple ripple too. With
+the channel capacitance off the taps the pole near 100 kHz is gone as well, and so are the
+feed-forward capacitors. Supply rejection at 1 kHz is now 69 to 79 dB over the corners.

@@ -29,3 +29,64 @@ With no load capacitor, vout moves by the gate's tracking error times the pass d
 ## Width bins of the pass device
 
 ngspice selects the kit's model bin from the total width of an instance, not the finger width, and the widest pfet_01v8 bin ends at 1.01 mm. A single 1.28 mm instance with nf fails to find a model. The pass device is eight instances of 160 um with 32 fingers each, which matches 5 um single fingers within 1.2 %. The same binning shifts current mirrors by up to 13 % when unit and copy differ in total width (nfet_01v8 2 um against 8 um with nf 4), so the tails and mirrors repeat the unit with m.
+
+## Revised compensation for the whole regulator
+
+In the closed regulator the 10 kOhm nulling resistor left 150 uA and 500 uA at 10 pF crossing at
+20 to 40 MHz, where Gm times Rz flattens the return ratio above 1. We now use 7.2 pF and about
+6 kOhm. In the fast-loop bench this gives 60 to 130 degrees at every locked point of the three
+corners, with the crossover near 1.5 MHz at 50 uA and 100 pF.
+
+## Overshoot at 0 pF needed a spike path
+
+With the revised network the fast loop alone still overshot by 96 mV (typical), 86 mV (slow) and
+113 mV (fast) at 0 pF, and undershot by 73 to 86 mV at 100 pF. The gate has to move about 0.3 V
+across Cm and the pass gate within the 100 ns edge, which takes about 30 uA, and the stage slews at
+9.7 uA. We added the plan's reserve lever, a capacitively coupled path in each direction. A 0.8 pF
+capacitor from vout kicks a small detector, and a mirror drives the pass gate. An offset current
+above the detector's rest current keeps each mirror off at rest.
+
+The first version used detectors of 0.25 uA, an offset of 1.2 times and 1 to 48 mirrors at L 0.5.
+It met the load step at typical, but in the trim run one mismatch sample in twenty at the typical
+and slow corners had its overshoot mirror on at rest. That mirror then fed the pass gate with more
+than the fast stage can sink, and the output fell to 0.33 V at 500 uA. The trim bench showed it as
+an error of 295 to 622 mV. The detectors now run at 1 uA with an offset of 1.5 times, built from
+equal units so that the kit's width bins do not shift the ratio, and all sixty trim samples hold.
+
+The wider dead zone delays the undershoot path, because its mirror gate starts from vss at every
+kick. A 1 to 16 mirror at L 0.15 charges about ten times faster than 1 to 48 at L 0.5, and took the
+undershoot at 100 pF from 81 to 72 mV at the slow corner. The overshoot mirror stays lvt at L 0.5,
+since at L 0.35 it leaked enough at rest, fast and hot, to hold the fast stage in its limit and
+stretch the settling to 13 us. A regular-threshold overshoot mirror leaked nothing but cost 20 to
+30 mV of overshoot at 0 pF.
+
+## No-load stability is not reached
+
+With only the minimum-load sink and the divider (about 10 uA) in the pass device, its gm is about
+140 uS, because pfet_01v8 at L 0.15 has a gm/ID of only 14 to 16 in weak inversion. The output pole
+at 100 pF then sits near 0.2 MHz, far below the crossover that the load step needs. The regulator
+has 18 to 21 degrees at no load and 100 pF (typical and slow, spike path in place). A sink
+of 16 uA lifted the 100 pF case by only 12 degrees, and a larger pass length gains little, since
+pfet_01v8 at L 1 reaches only 18. A load-dependent tail current in the fast stage (adaptive bias),
+so that Gm falls with gm_pass at light load, is the remedy we expect to work.
+
+## Start-up overshoot
+
+During start-up vset rises from vss once the bias runs, and vout should follow it through the fast
+loop. In the first integrated runs the peak reached 1.10 to 1.23 V at typical against the 1.05 V
+row. The overshoot spike path was the main cause. With a coupling time constant of 0.7 us (and later
+0.25 us), a rise of only 0.05 to 0.1 V/us already cleared its dead zone, so the path held the gate
+up and vout crept upwards while the OTA wound vset up to the rail. The slow loop then overshot.
+The overshoot path now couples through about 55 kOhm (45 ns), so a start-up rise stays inside the
+dead zone and a load edge, at 1 V/us or more, still kicks it. The peak is now at most 1.048 V at
+typical and 1.031 V at slow.
+
+Three other changes were tried first and are not in the netlist. A gate keeper of 0.2 uA with a
+shorter coupling time constant on both paths brought the peak to 1.05 to 1.09 V at typical but cost
+10 mV of load-step margin. Holding the pass gate until vset reaches 0.5 V (a vset detector and a NOR
+on the hold switch) left vout at zero through the ramp but woke the stage fully unbalanced and gave
+1.19 to 1.35 V. Without any spike path the peak was 1.24 to 1.27 V, because the NMOS pair does not
+conduct while vset is below about 0.5 V and then wakes with a step.
+
+The fast corner with 100 pF and code 31 still peaks at 1.21 V. There the OTA drives vset up fastest
+and the pair wakes with the largest step. It is open.

@@ -1,0 +1,99 @@
+# north-rail
+
+north-rail is a capacitor-less low-dropout regulator hard macro for a hearing-aid SoC on SKY130.
+It runs from one zinc-air cell (1.15 to 1.5 V, 0 to 70 C) and delivers an on-chip 0.95 V rail at
+up to 500 uA into 0 to 100 pF, with no output pin. The output is set by a 5-bit production trim
+of about 4 mV a step. The 0.6 V reference and the trim code come from outside the macro.
+
+Regulation uses two loops. A fast loop compares vout directly with a reference node (vset) in an
+NMOS-input current-mirror stage, which drives the gate of a common-source pfet_01v8 pass device.
+A slow loop, a Miller-compensated two-stage OTA with an nfet_01v8_lvt input pair in weak inversion,
+compares the divided output with 0.6 V and drives vset. The slow loop sets the DC level and
+removes the fast stage's offset, so the fast stage only needs speed and moderate gain.
+
+```
+ vdd ──────────┬──────────────────────────────┬─────────────┐
+               │                              │             │
+          ┌────┴────┐  nbias             ┌────┴───┐     ┌───┴──────┐
+          │ nr_bias ├───────────┬────────┤nr_fast │gate │ nr_pass  │
+          │(+ sink) │           │  vset ─┤ (+Cm)  ├─────┤ pfet_01v8│
+          └────┬────┘           │ ┌──────┤ vsense │     └───┬──────┘
+               │           ┌────┴─┴─┐    └────────┘         │
+ vref (0.6 V) ─┼───────────┤ nr_ota ├── vset                ├── vout (0.95 V)
+               │      fb ──┤ (+Cc)  │                       │
+               │       │   └────────┘                  ┌────┴───────┐
+               └───────┼───────────────── vout ────────┤ nr_divider ├── trim[4:0]
+                       └───────────────────────────────┤            │
+                                                       └────────────┘
+```
+
+## Blocks
+
+Each leaf is one hand-written SPICE subcircuit in `ip/`, except the divider, which
+`tools/gen_divider.py` writes (the generated file says so in its first line). The top level
+`ip/north_rail.spice` wires the leaves with estimated wire loads and ties vsense to vout. It also
+has a core subcircuit with both loop-break points brought out, which the loop benches use.
+
+| Leaf | Contents | Quiescent current (typical) |
+|---|---|---|
+| nr_pass | pfet_01v8, L 0.15 um, 1.28 mm in eight instances | load + 10 uA |
+| nr_fast | current-mirror OTA with an NMOS pair, Miller capacitor to the pass gate with a nulling resistor, and capacitively coupled spike paths in both directions | about 15 uA |
+| nr_ota | lvt input pair, cascoded lvt mirror, Cc returned to a cascode source | 2.4 uA |
+| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset, 8 uA minimum load on vout | 10 uA with the sink |
+| nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.15 to 1.5 V | zinc-air cell |
+| vss | ground | 0 V | |
+| vref | input | 0.6 V | drives one OTA gate only |
+| trim0 to trim4 | input | 0 or vdd, static | trim4 is the MSB, code 16 is nominal |
+| vout | output | 0.95 V | 0 to 500 uA, 0 to 100 pF |
+
+Code k gives vout = 0.6 V x 380 / (256 - k), from 0.8906 V at code 0 to 1.0133 V at code 31,
+with steps of 3.5 to 4.5 mV.
+
+## Trim procedure
+
+At the corner being trimmed, vout is measured at code 16 at 50 and 500 uA. The code is then
+k = 16 - round((vout - 0.95 V) / LSB), with the LSB of the divider at code 16 (3.97 mV). The
+output is measured again at k, and the code moves one step if the error is still above half an
+LSB and the step helps. `northrail/trim.py` runs this procedure on the transistor netlist, one
+ngspice run a code, with only the code changed between runs so that a mismatch sample is drawn
+alike in every run.
+
+## Results
+
+Figures below come from `signoff run signoff/north_rail.toml` on this commit, run on
+2026-12-24. Every figure is from the schematic netlists (no layout is drawn yet), at the typical
+(tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and capacitors high) and fast (ff, 1.5 V,
+70 C, low) corners. Rows marked extracted in the specification are judged on the schematic until
+the core is drawn. Unmet rows stand in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | regenerates the divider and runs the regulator benches at the typical corner, then prints their table |
+| `make test` | unit tests, `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners into `build/tables` |
+| `bash .ci/run` | installs the Python packages into `.venv` and runs `make test` |
+
+The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages
+in `requirements.txt` (all served from PyPI), and the machine's sign-off command, `signoff`. The
+benches are plain ngspice decks in `bench/`. signoff supplies their models, corners and mismatch
+seeds and judges each figure against the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+north-rail contains no logic: the trim code is static and its decoder is static CMOS inside the
+divider. The specification's logic checks (the Icarus reset test, the OpenROAD flow and the logic
+fault) therefore do not apply.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan and the cases found in the first simulations.
+- `doc/failures/`: one note for each design failure met so far, with its cause and fix.
