@@ -58,8 +58,11 @@ stands in ``signoff/pending``.
      - loop_fast. A probe on a pin shared by the pair's gate and Cm also cuts the compensation.
        With the slow loop closed the return ratio rises through 0 dB first.
      - Serious
-     - nr_fast has its own vsense pin, tied to vout at the top level only. The margin is read at
-       the highest-frequency falling crossing by ``northrail.loopgain``.
+     - nr_fast has its own vsense pin, tied to vout at the top level only. ``northrail.loopgain``
+       passes over rising crossings and reports the worst falling one. Reading only the highest
+       falling crossing, as planned, gave 126 degrees for the slow loop at 2.4 MHz, where the
+       OTA's inner resonance lifts its return ratio 0.2 dB above 0 dB again, and hid the real
+       crossover (69 degrees at 133 kHz, typical).
      - ``tests/test_loopgain.py``, ``loop_fast``
    * - DR-7
      - 50 to 500 uA in 100 ns. Miller compensation sized for 1 MHz gives about 78 mV of

@@ -42,12 +42,13 @@ def _is_number(word):
 
 
 def phase_margin(frequency, ratio):
-    """Margin at the highest-frequency falling 0 dB crossing of the return ratio.
+    """Smallest margin over the falling 0 dB crossings of the return ratio, and its frequency.
 
-    With the other loop closed, the ratio can rise through 0 dB at low frequency before it falls
-    through it near the real crossover, so only the last falling crossing counts. Negative feedback
-    has phase 0 at low frequency in this convention, and the margin is 180 degrees plus the phase
-    there.
+    With the other loop closed, the fast loop's ratio rises through 0 dB at low frequency before it
+    falls through it near the real crossover, so rising crossings are passed over. The slow loop's
+    ratio can fall through 0 dB twice, at its crossover and again after a resonance near a few MHz,
+    so every falling crossing counts and the worst one is reported. Negative feedback has phase 0 at
+    low frequency in this convention, and the margin is 180 degrees plus the phase there.
     """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
@@ -57,14 +58,15 @@ def phase_margin(frequency, ratio):
     falling = np.nonzero((gain[:-1] >= 0) & (gain[1:] < 0))[0]
     if len(falling) == 0:
         raise MeasurementError("the return ratio never falls through 0 dB")
-    index = falling[-1]
-    share = gain[index] / (gain[index] - gain[index + 1])
-    logs = np.log10(frequency[index:index + 2])
-    crossover = 10 ** (logs[0] + share * (logs[1] - logs[0]))
-    phase_deg = np.degrees(phase[index] + share * (phase[index + 1] - phase[index]))
-    # Wrapped into (-180, 180], so a loop that is positive feedback at the crossover reads negative
-    margin = (180.0 + phase_deg + 180.0) % 360.0 - 180.0
-    return margin, crossover
+    readings = []
+    for index in falling:
+        share = gain[index] / (gain[index] - gain[index + 1])
+        logs = np.log10(frequency[index:index + 2])
+        crossover = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+        phase_deg = np.degrees(phase[index] + share * (phase[index + 1] - phase[index]))
+        # Wrapped into (-180, 180], so a loop that is positive feedback at the crossover reads negative
+        readings.append(((180.0 + phase_deg + 180.0) % 360.0 - 180.0, crossover))
+    return min(readings)
 
 
 def gain_margin(frequency, ratio, crossover):

@@ -60,11 +60,26 @@ def synthetic(frequency, rising_phase, falling_phase):
 
 
 @pytest.mark.parametrize("rising_phase, falling_phase", [(-150, -110), (-110, -150), (60, -130), (-130, 60)])
-def test_falling_crossing_wins_in_both_orders(rising_phase, falling_phase):
+def test_rising_crossing_never_counts_in_both_orders(rising_phase, falling_phase):
     frequency = np.logspace(0, 9, 91)
     margin, crossover = phase_margin(frequency, synthetic(frequency, rising_phase, falling_phase))
     assert crossover == pytest.approx(1e6, rel=1e-6)
     assert margin == pytest.approx((180 + falling_phase + 180) % 360 - 180, abs=1e-6)
+
+
+def two_falling(frequency, first_phase, second_phase):
+    # 0 dB is crossed falling at 100 kHz, rising near 2.5 MHz and falling again at 3.16 MHz
+    gain = profile(frequency, [(1, 80), (1e5, 0), (10 ** 5.7, -8), (10 ** 6.4, 0.2), (10 ** 6.5, 0), (1e9, -100)])
+    phase = profile(frequency, [(1, 0), (1e5, first_phase), (10 ** 5.7, -180), (10 ** 6.5, second_phase), (1e9, -600)])
+    return 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_phase, second_phase, margin, crossover", [(-115, -420, 65, 1e5), (-160, -390, 20, 1e5), (-100, -500, 40, 10 ** 6.5)])
+def test_worst_falling_crossing_is_reported(first_phase, second_phase, margin, crossover):
+    frequency = np.logspace(0, 9, 901)
+    found, where = phase_margin(frequency, two_falling(frequency, first_phase, second_phase))
+    assert found == pytest.approx(margin, abs=1e-6)
+    assert where == pytest.approx(crossover, rel=1e-6)
 
 
 def test_factor_of_two_in_crossover_is_seen():

@@ -42,7 +42,9 @@ Returning Cc to a cascode source leaves a lightly damped pole pair of the inner 
 first, XM6). With XM6 at W 80 to 96 um, L 2 um, or without XCD, the slow loop's return ratio peaked at
 -3 to +4.5 dB near 3.5 MHz. The large XM6 (W 160 um, L 4 um) adds capacitance on first and keeps the
 peak at -6.6 to -7.9 dB. A resistor in series with Cc damped it too little and moved the GBW. This
-margin should be checked again on the extracted netlist.
+margin should be checked again on the extracted netlist. In the whole regulator, at typical with
+50 uA and 100 pF, the peak reaches +0.2 dB at 2.4 MHz, so the slow loop's return ratio crosses 0 dB
+a second time there (with 126 degrees of phase margin, and 7.9 dB of gain margin at 0.5 MHz).
 
 ## Open: supply rejection at the fast corner
 
