@@ -31,7 +31,7 @@ xmirror fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 xdown gate fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller compensation with nulling resistor
-* 7.2 pF puts the crossover near 1.5 MHz at 50 uA and 100 pF with Gm about 130 uS
+* 7.2 pF puts the crossover near 1 MHz at 50 uA and 100 pF with Gm about 130 uS
 xcomp vout comp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * About 6 kOhm keeps Gm*R below 1, so the return ratio has no plateau above the zero at 10 pF and 500 uA.
 * It is below 1/gm of the pass device at 10 uA, which leaves the no-load case at 100 pF short of margin.
@@ -47,7 +47,7 @@ xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 * A rising vout kicks the detector through its capacitor, and its mirror lifts the gate. The offset
 * source carries 1.5 times the detector's rest current, so the mirror is off at rest and the path
 * adds neither quiescent current nor small-signal gain. At 1.2 times a mismatch sample turned the
-* mirror on for good and the regulator lost 500 uA, so the margin stays at 1.5 with 1 uA devices.
+* mirror on for good and the regulator could no longer carry 500 uA, so the margin is 1.5 with 1 uA devices.
 * 0.8 pF with about 55 kOhm, 45 ns. A load edge moves vout at 1 V/us or more and kicks the path, while
 * the start-up rise of about 0.1 V/us stays inside the dead zone. At 0.25 us the path held vout back
 * during start-up and the slow loop wound up to 1.15 to 1.3 V.

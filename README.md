@@ -66,8 +66,8 @@ alike in every run.
 
 ## Results
 
-Figures below come from `signoff run signoff/north_rail.toml` on this commit, run on
-2026-12-24. Every figure is from the schematic netlists (no layout is drawn yet), at the typical
+Figures below come from the `signoff run signoff/north_rail.toml` inside `.ci/run` on a clean
+clone of this design, run on 2026-12-24. Every figure is from the schematic netlists (no layout is drawn yet), at the typical
 (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and capacitors high) and fast (ff, 1.5 V,
 70 C, low) corners. Rows marked extracted in the specification are judged on the schematic until
 the core is drawn. Unmet rows stand in `signoff/pending` with their reasons.
@@ -81,7 +81,7 @@ the core is drawn. Unmet rows stand in `signoff/pending` with their reasons.
 | Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 65.5 mV | 72.9 mV (slow, 0 pF) | missed, pending |
 | Settling to 2 mV after either edge (at most 10 us) | 1.98 us | 2.54 us (slow) | met |
 | Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.1 deg | 57.1 deg (typical, 50 uA, 100 pF) | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 69.1 deg | 60.6 deg (fast, 50 uA, 100 pF) | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 68.9 deg | 60.6 deg (fast, 50 uA, 100 pF) | met |
 | Dropout at 500 uA, slow corner (at most 200 mV) | | 33.8 mV | met |
 | Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 83.0 dB | 81.9 dB (fast) | met |
 | Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.4 uA | | met; stretch missed |
