@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Write ip/nr_divider.spice, the trimmed feedback divider of north-rail.
 
-The string is made of identical res_high_po units. With one unit between neighbouring
-taps, the step at mid-code is about vout/Rbelow, so 4 mV at 0.95 V wants about 237 units
-below the code-16 tap. The script searches the unit counts near that point for the pair
-(units in total, units below tap 16) whose code-16 output is closest to 0.95 V with a step
-closest to 4 mV, then sizes the unit length for about 475 kOhm in total at typical.
-It prints the counts and the ideal output of every code, and writes the netlist with the
+The string is made of identical res_high_po units, counted by the tap plan in
+northrail/divider.py. The script sizes the unit length for about 475 kOhm in total at
+typical. It prints the counts and the ideal output of every code, and writes the netlist with the
 trim inverters, the string, the one-hot decoder and the tap switches.
 
 Usage: python3 tools/gen_divider.py [output path]
@@ -15,11 +12,9 @@ Usage: python3 tools/gen_divider.py [output path]
 import sys
 from pathlib import Path
 
-FEEDBACK = 0.6
-TARGET_MID = 0.95
-TARGET_STEP = 0.004
-MID_CODE = 16
-CODES = 32
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from northrail.divider import CODES, MID_CODE, UNITS, UNITS_BELOW_MID, output  # noqa: E402
+
 BITS = 5
 TARGET_TOTAL_OHM = 475e3
 
@@ -36,25 +31,6 @@ INVERTER_P = "w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 # NAND pull-downs in series are twice as wide, to keep the edges of static gates alike
 NAND_N = "w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 LOW_BITS = 2
-
-
-def output(total, below):
-    """Ideal output voltage when fb sits at FEEDBACK on a tap with `below` units under it."""
-    return FEEDBACK * total / below
-
-
-def choose_counts():
-    """(units in total, units below tap 16), searched around the 4 mV step."""
-    centre = round(TARGET_MID / TARGET_STEP)
-    best = None
-    for below in range(centre - 15, centre + 16):
-        total = round(below * TARGET_MID / FEEDBACK)
-        error = abs(output(total, below) - TARGET_MID)
-        step = output(total, below - 1) - output(total, below)
-        cost = error + abs(step - TARGET_STEP)
-        if best is None or cost < best[0]:
-            best = (cost, total, below)
-    return best[1], best[2]
 
 
 def unit_length(total):
@@ -165,7 +141,7 @@ def netlist(total, below_mid, length):
 
 def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "ip/nr_divider.spice"
-    total, below_mid = choose_counts()
+    total, below_mid = UNITS, UNITS_BELOW_MID
     length = unit_length(total)
     below_top = below_mid + MID_CODE
     print(f"units: {total} in total, {total - below_top} above tap 0, {below_mid - MID_CODE + 1} below tap 31")
