@@ -8,7 +8,7 @@ REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiesc
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 
-.PHONY: all venv tables netlists unit signoff test pending clean
+.PHONY: all venv tables netlists layout unit signoff test pending clean
 
 all: netlists
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
@@ -29,6 +29,9 @@ netlists: venv
 	mkdir -p build/netlists
 	$(PYTHON) tools/gen_divider.py build/netlists/nr_divider.spice > /dev/null
 	diff -u ip/nr_divider.spice build/netlists/nr_divider.spice
+
+layout: venv
+	$(PYTHON) layout/core.py build/gds
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,381 @@
+"""Core layout of north-rail: the pass device and the slow-loop OTA, drawn with gdstk."""
+
+import os
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+TECH = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech"
+
+
+def read_layers():
+    """GDS numbers by 'layer.purpose' from the kit's KLayout files."""
+    layers = {}
+    # The map names only li1, the metals, their cuts and the wells, so the
+    # front-end layers come from the layer properties file beside it.
+    text = (TECH / "sky130A.lyp").read_text()
+    for name, purpose, number, datatype in re.findall(r"<name>(\w+)\.(\w+) - (\d+)/(\d+)</name>", text):
+        layers.setdefault(f"{name}.{purpose}", (int(number), int(datatype)))
+    for line in (TECH / "sky130A.map").read_text().splitlines():
+        words = line.split()
+        if len(words) != 4 or line.startswith("#"):
+            continue
+        name, purposes, number, datatype = words
+        if name == "NAME":
+            layers[purposes.partition("/")[0] + ".label"] = (int(number), int(datatype))
+        elif {"NET", "VIA"} & set(purposes.split(",")):
+            layers[name + ".drawing"] = (int(number), int(datatype))
+    return layers
+
+
+LAYERS = read_layers()
+
+# Sizes and spaces in nm
+SD = 290            # source or drain between gates: licon 170 and 60 to each gate
+POLY_END = 130
+BAR = (250, 580)    # gate bar above the diffusion
+TRACK_SPACE = 380   # between the m2 tracks beside a row
+CHANNEL = 900       # pitch of the m3 tracks in the channel
+ISLAND_GAP = 700
+MOS_LAYERS = {
+    "nfet_01v8": ("nsdm", None),
+    "nfet_01v8_lvt": ("nsdm", "lvtn"),
+    "pfet_01v8": ("psdm", None),
+    "pfet_01v8_lvt": ("psdm", "lvtn"),
+}
+
+
+class Drawing:
+    """One flat cell, with a vertical m3 track for each net in a channel at its left."""
+
+    def __init__(self, name, channel, widths=None):
+        self.cell = gdstk.Cell(name)
+        self.channel = channel
+        self.widths = widths or {}
+        self.reach = defaultdict(list)
+
+    def width(self, net):
+        return self.widths.get(net, 320)
+
+    def box(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer if "." in layer else layer + ".drawing"]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """A centred array of square cuts inside a box; returns the array's extent."""
+        columns = max(1, (x1 - x0 - size) // (size + space) + 1)
+        rows = max(1, (y1 - y0 - size) // (size + space) + 1)
+        left = x0 + (x1 - x0 - columns * size - (columns - 1) * space) // 10 * 5
+        bottom = y0 + (y1 - y0 - rows * size - (rows - 1) * space) // 10 * 5
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * (size + space), bottom + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+        return left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space
+
+    def label(self, net, x, y, layer="met3"):
+        number, datatype = LAYERS[layer + ".label"]
+        self.cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=datatype))
+
+    def via1(self, x, y):
+        self.box("via", x - 75, y - 75, x + 75, y + 75)
+
+    def to_channel(self, net, x0, x1, y, width=None):
+        """An m2 track from the channel to x1 at height y, with its via2 on the net's channel track."""
+        xc, half, side = self.channel[net], (width or self.width(net)) // 2, max(400, self.width(net)) // 2
+        self.box("met2", min(xc - side, x0), y - half, x1, y + half)
+        self.cuts("via2", xc - side + 100, y - half + 60, xc + side - 100, y + half - 60, 200, 200)
+        self.reach[net].append(y)
+
+    def finish(self, ports):
+        for net, ys in self.reach.items():
+            xc, half, side = self.channel[net], self.width(net) // 2, max(400, self.width(net)) // 2
+            self.box("met3", xc - side, min(ys) - half - 40, xc + side, max(max(ys) + half + 40, min(ys) + 600))
+            if net in ports:
+                self.label(net, xc, max(ys))
+
+
+def island(d, x, y, w, l, gates, nets):
+    """Fingers on one diffusion strip with its lower left corner at (x, y).
+
+    gates holds each finger's gate net, nets the source or drain net of each strip
+    between and beside them. Returns the width, the strips as (net, x, top) and the
+    gate groups as (net, x, m1 bottom)."""
+    assert len(nets) == len(gates) + 1
+    pitch = l + SD
+    width = SD + len(gates) * pitch
+    d.box("diff", x, y, x + width, y + w)
+    for i in range(len(gates)):
+        gx = x + SD + i * pitch
+        d.box("poly", gx, y - POLY_END, gx + l, y + w + BAR[1])
+
+    # source and drain strips
+    strips = []
+    for i, net in enumerate(nets):
+        cx = x + SD // 2 + i * pitch
+        _, c0, _, c1 = d.cuts("licon1", cx - 85, y + 60, cx + 85, y + w - 60, 170, 170)
+        d.box("li1", cx - 85, c0 - 80, cx + 85, c1 + 80)
+        _, m0, _, m1 = d.cuts("mcon", cx - 85, c0 - 80, cx + 85, c1 + 80, 170, 190)
+        strips.append((net, cx, m1 + 60))
+
+    # gate bars, one for each run of fingers on one net
+    groups = []
+    bar0, bar1 = y + w + BAR[0], y + w + BAR[1]
+    start = 0
+    for i in range(1, len(gates) + 1):
+        if i < len(gates) and gates[i] == gates[start]:
+            continue
+        g0, g1 = x + SD + start * pitch, x + SD + (i - 1) * pitch + l
+        # A lone finger shorter than a contact gets a bar 270 nm wide, which leaves
+        # 170 nm to a neighbour doing the same: keep such fingers on one net.
+        if g1 - g0 < 270:
+            g0, g1 = (g0 + g1) // 10 * 5 - 135, (g0 + g1) // 10 * 5 + 135
+        d.box("poly", g0, bar0, g1, bar1)
+        c0, _, c1, _ = d.cuts("licon1", g0 + 50, bar0 + 80, g1 - 50, bar1 - 80, 170, 170)
+        d.box("li1", c0 - 80, bar0, c1 + 80, bar1)
+        m0, _, m1, _ = d.cuts("mcon", c0, bar0 + 80, c1, bar1 - 80, 170, 190)
+        d.box("met1", m0 - 60, bar0 + 50, m1 + 60, bar1 - 50)
+        groups.append((gates[start], (g0 + g1) // 10 * 5, bar0 + 50))
+        start = i
+    d.box("npc", x, bar0 - 20, x + width, bar1 + 20)
+    return width, strips, groups
+
+
+def row(d, x, y, kind, islands, gate_nets, strip_nets):
+    """Islands side by side on one diffusion baseline y, gate tracks above and
+    source and drain tracks below, each track running left into the channel.
+    islands holds (w, l, gates, nets). Returns the row's extent as (x0, y0, x1, y1)."""
+    implant, threshold = MOS_LAYERS[kind]
+    top = y + max(w for w, *_ in islands)
+    gate_y, edge = {}, top + 940
+    for net in gate_nets:
+        gate_y[net] = edge + d.width(net) // 2
+        edge += d.width(net) + TRACK_SPACE
+    upper = edge - TRACK_SPACE
+    strip_y, edge = {}, y - 540
+    for net in strip_nets:
+        strip_y[net] = edge - d.width(net) // 2
+        edge -= d.width(net) + TRACK_SPACE
+    lower = edge + TRACK_SPACE
+    ends = defaultdict(int)
+    cursor = x
+    for w, l, gates, nets in islands:
+        width, strips, groups = island(d, cursor, y, w, l, gates, nets)
+        for net, cx, strip_top in strips:
+            d.box("met1", cx - 130, strip_y[net] - 160, cx + 130, strip_top)
+            d.via1(cx, strip_y[net])
+            ends[net, strip_y[net]] = max(ends[net, strip_y[net]], cx + 200)
+        for net, cx, bar in groups:
+            d.box("met1", cx - 130, bar, cx + 130, gate_y[net] + 160)
+            d.via1(cx, gate_y[net])
+            ends[net, gate_y[net]] = max(ends[net, gate_y[net]], cx + 200)
+        cursor += width + ISLAND_GAP
+    right = cursor - ISLAND_GAP
+    for (net, track), end in ends.items():
+        d.to_channel(net, x, end, track)
+
+    d.box(implant, x - 125, y - 125, right + 125, top + 125)
+    if threshold:
+        d.box(threshold, x - 180, y - 180, right + 180, top + 180)
+    return x, lower, right, upper
+
+
+def tap(d, x0, x1, y, net, implant):
+    """A substrate or well tap strip 530 nm high, tied to its net's track."""
+    d.box("tap", x0, y, x1, y + 530)
+    d.box(implant, x0 - 125, y - 125, x1 + 125, y + 655)
+    c0, _, c1, _ = d.cuts("licon1", x0 + 120, y + 180, x1 - 120, y + 350, 170, 170)
+    d.box("li1", c0 - 80, y + 100, c1 + 80, y + 430)
+    m0, _, m1, _ = d.cuts("mcon", c0, y + 180, c1, y + 350, 170, 190)
+    d.box("met1", m0 - 60, y + 100, m1 + 60, y + 430)
+    d.cuts("via", m0, y + 190, m1, y + 340, 150, 170)
+    d.to_channel(net, x0, m1 + 60, y + 265, 330)
+    return y - 125, y + 655
+
+
+def mim(d, x, y, w, l, top, bottom):
+    """sky130_fd_pr__cap_mim_m3_1 of w by l with its lower left corner at (x, y).
+
+    The top plate leaves on met4 at mid-height, the bottom plate through a met3
+    extension below the cap and a met4 wire under it, both towards the channel."""
+    d.box("capm", x, y, x + w, y + l)
+    d.box("met3", x - 200, y - 2000, x + w + 200, y + l + 200)
+    d.box("met4", x, y, x + w, y + l)
+    # a large plate gets one via3 every 4 um to keep the cut count low
+    d.cuts("via3", x + 300, y + 300, x + w - 300, y + l - 300, 200, 3800 if w > 20000 else 200)
+
+    mid = y + l // 2
+    d.box("met4", x + w, mid - 250, d.channel[top] + 200, mid + 250)
+    d.box("via3", d.channel[top] - 100, mid - 100, d.channel[top] + 100, mid + 100)
+    d.reach[top].append(mid)
+
+    low = y - 1250
+    d.cuts("via3", x + w - 1200, low - 100, x + w - 200, low + 100, 200, 200)
+    d.box("met4", x + w - 1300, low - 250, d.channel[bottom] + 200, low + 250)
+    d.box("via3", d.channel[bottom] - 100, low - 100, d.channel[bottom] + 100, low + 100)
+    d.reach[bottom].append(low)
+    return y - 2200, y + l + 200
+
+
+def resistor(d, x, y, length, count, w=350):
+    """sky130_fd_pr__res_high_po as count straight bodies side by side, joined head to
+    head on met1 into one series chain; (x, y) is the lower left corner of the first body.
+
+    Each body is length / count long between its heads. Returns the met1 pads at the two
+    ends as (x, y) centres, the first at the bottom of the first body."""
+    body = length // count
+    pitch = w + 1000
+    head = 2160
+    ends = []
+    for k in range(count):
+        bx = x + k * pitch
+        d.box("poly", bx, y - head, bx + w, y + body + head)
+        d.box("poly.res", bx, y, bx + w, y + body)
+        for y0 in (y - head, y + body):
+            d.box("licon1", bx + 80, y0 + 80, bx + w - 80, y0 + head - 80)
+            d.box("li1", bx + 35, y0, bx + w - 35, y0 + head)
+            _, m0, _, m1 = d.cuts("mcon", bx + 35, y0 + 80, bx + w - 35, y0 + head - 80, 170, 190)
+            d.box("met1", bx + 15, m0 - 60, bx + w - 15, m1 + 60)
+            ends.append((bx + w // 2, y0 + head // 2))
+
+        # join to the next body at the top after an even body, at the bottom after an odd one
+        if k + 1 < count:
+            y0 = y + body if k % 2 == 0 else y - head
+            d.box("met1", bx + 15, y0 + 500, bx + pitch + w - 15, y0 + head - 500)
+    outline = (x - 460, y - head - 200, x + (count - 1) * pitch + w + 460, y + body + head + 200)
+    for layer in ("rpm", "psdm", "npc"):
+        d.box(layer, *outline)
+    last = ends[-1] if count % 2 else ends[-2]
+    return ends[0], last
+
+
+def units(pattern, a, b):
+    """Fingers for a pattern such as 'ABBA' of two-finger units sharing a drain.
+
+    a and b are (gate, source, drain) of the two devices; consecutive units
+    share a diffusion where their sources agree, else they are split."""
+    out = []
+    for letter in pattern:
+        gate, source, drain = a if letter == "A" else b
+        out.append([gate, [source, drain, source]])
+    return out
+
+
+def islands_of(units_list, w, l):
+    """Joins units into diffusion islands and puts a dummy at each end of the group.
+
+    A dummy has its gate, source and drain all on the outer strip's net, so it
+    carries no current and LVS drops it."""
+    merged = []
+    for gate, nets in units_list:
+        if merged and merged[-1][1][-1] == nets[0]:
+            merged[-1][0].extend([gate] * (len(nets) - 1))
+            merged[-1][1].extend(nets[1:])
+        else:
+            merged.append([[gate] * (len(nets) - 1), list(nets)])
+    merged[0][0].insert(0, merged[0][1][0])
+    merged[0][1].insert(0, merged[0][1][0])
+    merged[-1][0].append(merged[-1][1][-1])
+    merged[-1][1].append(merged[-1][1][-1])
+    return [(w, l, gates, nets) for gates, nets in merged]
+
+
+def chain(w, l, fingers):
+    """One island from (gate, [left, right]) fingers that share their strips in order."""
+    gates = [gate for gate, _ in fingers]
+    nets = [fingers[0][1][0]] + [pair[1] for _, pair in fingers]
+    for (_, (_, right)), (_, (left, _)) in zip(fingers, fingers[1:]):
+        assert right == left
+    return (w, l, gates, nets)
+
+
+def row_width(islands):
+    return sum(SD + len(gates) * (l + SD) for _, l, gates, _ in islands) + ISLAND_GAP * (len(islands) - 1)
+
+
+def stack(d, x, right, cursor, rows, tie, implant):
+    """Rows one above the other from cursor upwards, with a tap strip below, between
+    and above them to keep every diffusion within the latch-up distance of a tap."""
+    cursor = tap(d, x, right, cursor + 125, tie, implant)[1] + 400
+    for kind, islands, gate_nets, strip_nets in rows:
+        base = cursor + 540 + sum(d.width(net) + TRACK_SPACE for net in strip_nets) - TRACK_SPACE
+        *_, top = row(d, x, base, kind, islands, gate_nets, strip_nets)
+        cursor = tap(d, x, right, top + 525, tie, implant)[1] + 400
+    return cursor
+
+
+def draw_pass():
+    # the load current leaves on 2 um tracks
+    d = Drawing("nr_pass", {"gate": 0, "vout": 2000, "vdd": 4500}, {"vout": 2000, "vdd": 2000})
+    x = 6500
+
+    # eight instances of 32 fingers 5 um wide, two to a row
+    instance = (5000, 150, ["gate"] * 32, ["vdd", "vout"] * 16 + ["vdd"])
+    rows = [("pfet_01v8", [instance, instance], ["gate"], ["vdd", "vout"])] * 4
+    right = x + row_width(rows[0][1])
+    top = stack(d, x, right, 1500, rows, "vdd", "nsdm")
+    d.box("nwell", x - 1000, 1000, right + 1000, top + 100)
+    d.finish({"vdd", "gate", "vout"})
+    return d.cell
+
+
+def draw_ota():
+    nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "tail", "cas1", "cas2", "mirror", "first",
+            "vcas", "sink", "pbias", "load1", "load2"]
+    side = 70500
+    left = side + 5000
+    d = Drawing("nr_ota", {net: left + k * CHANNEL for k, net in enumerate(nets)})
+    x = left + len(nets) * CHANNEL + 1000
+
+    # MIM capacitors, stacked at the left
+    mim(d, 1000, 4000, side, side, "vset", "cas2")
+    mim(d, 1000, side + 8500, side, side, "cas1", "vss")
+    mim(d, 1000, 2 * side + 13000, 2590, 2590, "mirror", "vss")
+
+    # NMOS: unit mirrors of nbias with the tail diode, input pair, input cascodes
+    mirrors = [("vset", ["vset", "vset"]), ("nbias", ["vset", "vss"]), ("nbias", ["vss", "tail"]),
+               ("vcas", ["tail", "vcas"]), ("vcas", ["vcas", "vcas"])]
+    small = [("tail", ["tail", "tail"]), ("nbias", ["tail", "vss"]), ("nbias", ["vss", "sink"]), ("sink", ["sink", "sink"])]
+    pair = units("ABBA", ("fb", "tail", "cas1"), ("vref", "tail", "cas2"))
+    cascodes = units("ABBABAAB", ("vcas", "cas1", "mirror"), ("vcas", "cas2", "first"))
+    nmos = [
+        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small)],
+         ["nbias", "vcas", "vset", "tail", "sink"], ["vset", "vss", "tail", "vcas", "sink"]),
+        ("nfet_01v8_lvt", islands_of(pair, 6000, 2000), ["fb", "vref", "tail"], ["tail", "cas1", "cas2"]),
+        ("nfet_01v8_lvt", islands_of(cascodes, 4000, 4000) + [chain(2000, 1000, [("nbias", ["sink", "pbias"])])],
+         ["vcas", "cas1", "cas2", "nbias"], ["cas1", "cas2", "mirror", "first", "sink", "pbias"]),
+    ]
+
+    # PMOS: mirror, its cascodes, then the output device with the cascode bias pair
+    mirror = units("ABBAABBA", ("mirror", "vdd", "load1"), ("mirror", "vdd", "load2"))
+    loads = units("ABBABAAB", ("pbias", "load1", "mirror"), ("pbias", "load2", "first"))
+    pmos = [
+        ("pfet_01v8_lvt", islands_of(mirror, 9000, 4000), ["mirror", "vdd"], ["vdd", "load1", "load2"]),
+        ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
+        ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 8 + ["vdd"]]], 10000, 4000)
+         + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
+         ["first", "pbias", "vdd", "vcas"], ["vdd", "vset", "pbias", "vcas"]),
+    ]
+    right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
+
+    well = stack(d, x, right, 2000, nmos, "vss", "psdm") + 1000
+    top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
+    d.box("nwell", x - 1000, well, right + 1000, top + 100)
+    d.finish({"vdd", "vss", "vref", "fb", "vset", "nbias"})
+    return d.cell
+
+
+def main(folder="build/gds"):
+    out = Path(folder)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in (draw_pass(), draw_ota()):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(out / f"{cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
