@@ -2,9 +2,21 @@
 
 .subckt nr_fast vdd vss vset vsense vout gate nbias
 
-* tail
-* four unit mirrors of the nbias diode, 4 uA at typical; m keeps the unit's width bin
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* tail, fixed part
+* half a unit of nbias, 0.5 uA, so that the stage still works with the pass device off
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, load-dependent part
+* The pair's Gm must follow the pass device's gm, or the loop has no margin at no load. A
+* 1/64 copy of the pass device feeds the tail through a 1 to 4 mirror, and the lvt device in
+* series limits the copy to about 2 uA, so the tail runs from about 1.5 uA at no load to
+* about 4.5 uA from 50 uA of load up.
+xreplica replica gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* four units of the pref diode
+xlimit adapt pref replica vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xadapt adapt adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four xadapt units
+xtail_adapt tail adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
 * input pair
 * 0.2 uA/um, weak inversion, gm/ID near 25; tail sits near 0.35 V at ss and 0 C
@@ -30,15 +42,28 @@ xmirror fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 * matched to xmirror
 xdown gate fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Miller compensation with nulling resistor
-* 7.2 pF puts the crossover near 1 MHz at 50 uA and 100 pF with Gm about 130 uS
-xcomp vout comp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-* About 6 kOhm keeps Gm*R below 1, so the return ratio has no plateau above the zero at 10 pF and 500 uA.
-* It is below 1/gm of the pass device at 10 uA, which leaves the no-load case at 100 pF short of margin.
-xnull comp gate vss sky130_fd_pr__res_high_po w=0.35 l=6
+* Miller compensation
+* 7.2 pF, crossover near 1 MHz at 50 uA and 100 pF; bottom plate on the gate
+xcomp comp gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* nulling device
+* A fixed resistor can't hold the zero near the crossover from 10 to 500 uA, so the nulling
+* resistance is an lvt device in triode between vout and Cm, whose gate sits one diode drop
+* below vout. The diode carries 1/128 of the pass current, so the resistance falls with the
+* pass device's gm: about 30 kOhm at no load and under 2 kOhm at 500 uA.
+xreplica_z track gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xtrack track track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to xtrack
+xnull_sink nz track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak inversion, so the triode conductance follows the diode current
+xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 7 times the diode; larger flattens the loop above the zero at no load and 10 pF, smaller
+* leaves too little margin at no load and 100 pF
+xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 
 * spike path reference
-* two half units of nbias, 1 uA into a PMOS diode for the undershoot detector and the overshoot offset
+* two half units of nbias, 1 uA into a PMOS diode for the undershoot detector, the overshoot offset
+* and the replica limiter
 xpref pref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * lvt diode, 0.5 uA/um a unit
 xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
@@ -48,20 +73,21 @@ xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 * source carries 1.5 times the detector's rest current, so the mirror is off at rest and the path
 * adds neither quiescent current nor small-signal gain. At 1.2 times a mismatch sample turned the
 * mirror on for good and the regulator could no longer carry 500 uA, so the margin is 1.5 with 1 uA devices.
-* 0.8 pF with about 55 kOhm, 45 ns. A load edge moves vout at 1 V/us or more and kicks the path, while
+* 1.6 pF with about 28 kOhm, 45 ns. A load edge moves vout at 1 V/us or more and kicks the path, while
 * the start-up rise of about 0.1 V/us stays inside the dead zone. At 0.25 us the path held vout back
 * during start-up and the slow loop wound up to 1.15 to 1.3 V.
-xdet_up_cap vout kick_up sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* about 55 kOhm to nbias
-xdet_up_bias nbias kick_up vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdet_up_cap vout kick_up sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* about 28 kOhm to nbias
+xdet_up_bias nbias kick_up vss sky130_fd_pr__res_high_po w=0.35 l=30
 * two half units, 1 uA at rest
 xdet_up kick_up_d kick_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * three units of the pref diode, 1.5 uA
 xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-* L 0.5 lvt, 1 to 48; shorter lvt leaks at rest when fast and hot
-xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Regular Vt, 1 to 48. An lvt mirror leaks 2 to 3 uA into the gate at rest when fast and hot, more
+* than the stage sinks at no load, and the regulator then latches off.
+xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 48 units of xkick_up_diode
-xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
+xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
 
 * undershoot spike path
 * 0.8 pF, as the overshoot detector

@@ -1,6 +1,6 @@
 * nr_ota: slow-loop amplifier, two-stage with Cc returned to a cascode source
 
-.subckt nr_ota vdd vss vref fb vset nbias
+.subckt nr_ota vdd vss vref fb vset nbias run
 
 * input pair
 * gm/ID 26 at 0.47 uA, 48 um2 a device for flicker noise and offset
@@ -49,13 +49,20 @@ XM10 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45
 XM11 vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
-* 10 pF, GBW about 210 kHz with the input pair gm of 12 uS
-XCC vset cas2 sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+* 20 pF, GBW about 100 kHz with the input pair gm of 12 uS, which keeps the slow loop near
+* 60 kHz, well below the fast loop at no load
+XCC vset cas2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * The cascode sources still move with vdd by about 1 %. This copy of Cc on the
 * other side makes that movement common mode, so it cancels in the mirror.
-XCD cas1 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+XCD cas1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * Cancels the ripple current that the gate capacitance of XM6 draws from first.
 * About 15 fF, tuned at the slow corner.
 XCX mirror vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+
+* hold
+* While the bias holds the regulator, the output device is turned off, so that vset rests on
+* the hold switch and the first stage does not integrate. A switch on vset alone lost against
+* the output device, and vset sat near 1 V during an under-voltage hold.
+XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends nr_ota
