@@ -8,7 +8,7 @@ REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiesc
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 
-.PHONY: all venv tables netlists layout unit signoff test pending clean
+.PHONY: all venv tables netlists layout layout-plot unit signoff test pending clean
 
 all: netlists
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
@@ -32,6 +32,9 @@ netlists: venv
 
 layout: venv
 	$(PYTHON) layout/core.py build/gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

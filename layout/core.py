@@ -1,4 +1,4 @@
-"""Core layout of north-rail: the pass device and the slow-loop OTA, drawn with gdstk."""
+"""Core layout of north-rail: the pass device, the fast stage and the slow-loop OTA, drawn with gdstk."""
 
 import os
 import re
@@ -292,6 +292,17 @@ def chain(w, l, fingers):
     return (w, l, gates, nets)
 
 
+def interleave(pattern, devices, source, start="drain"):
+    """Single fingers for a pattern such as 'ABBA' on strips that alternate between a
+    drain and the common source. devices maps each letter to its (gate, drain)."""
+    fingers = []
+    for k, letter in enumerate(pattern):
+        gate, drain = devices[letter]
+        pair = [drain, source] if (k % 2 == 0) == (start == "drain") else [source, drain]
+        fingers.append((gate, pair))
+    return fingers
+
+
 def row_width(islands):
     return sum(SD + len(gates) * (l + SD) for _, l, gates, _ in islands) + ISLAND_GAP * (len(islands) - 1)
 
@@ -322,10 +333,84 @@ def draw_pass():
     return d.cell
 
 
+def draw_fast():
+    nets = ["vss", "vdd", "vset", "vsense", "vout", "gate", "nbias", "tail", "sense_load", "set_load", "fold",
+            "replica", "adapt", "pref", "track", "nz", "comp", "kick_up", "kick_up_d", "kick_dn", "kick_dn_d"]
+    left = 65000
+    d = Drawing("nr_fast", {net: left + k * CHANNEL for k, net in enumerate(nets)})
+    x = left + len(nets) * CHANNEL + 1000
+
+    # MIM capacitors, stacked at the left
+    mim(d, 1000, 4000, 60000, 60000, "comp", "gate")
+    mim(d, 1000, 68300, 28300, 28300, "vout", "kick_up")
+    mim(d, 1000, 100900, 20000, 20000, "vout", "kick_dn")
+
+    # spike path resistors below the devices
+    # The 300 um body folds into ten, which brings both its ends to the bottom, so
+    # the short one sits higher to keep its bottom pad clear of their two tracks.
+    def pad(net, px, py):
+        d.box("met1", px - 130, py - 160, px + 130, py + 160)
+        d.via1(px, py)
+        d.to_channel(net, x, px + 200, py)
+
+    low, high = resistor(d, x + 500, 7000, 30000, 1)
+    pad("nbias", *low)
+    pad("kick_up", *high)
+    first, last = resistor(d, x + 3500, 4000, 300000, 10)
+    pad("pref", first[0], first[1] + 480)
+    pad("kick_dn", last[0], last[1] - 220)
+
+    # NMOS: input pair, fold mirror, undershoot mirror, then the long-channel mirrors
+    pair = interleave("ABBA", {"A": ("vsense", "sense_load"), "B": ("vset", "set_load")}, "tail")
+    fold = interleave("AB", {"A": ("fold", "fold"), "B": ("fold", "gate")}, "vss")
+    kick_down = interleave("D" + "K" * 16, {"D": ("kick_dn_d", "kick_dn_d"), "K": ("kick_dn_d", "gate")}, "vss")
+    tail = interleave("ATTTT", {"A": ("adapt", "adapt"), "T": ("adapt", "tail")}, "vss")
+    track = interleave("NT", {"N": ("track", "nz"), "T": ("track", "track")}, "vss")
+    units_of_nbias = interleave("XPPOOO", {"X": ("nbias", "tail"), "P": ("nbias", "pref"),
+                                           "O": ("nbias", "kick_dn_d")}, "vss")
+    detector = interleave("DD", {"D": ("kick_up", "kick_up_d")}, "vss")
+    nmos = [
+        ("nfet_01v8", islands_of(pair, 5000, 500) + islands_of(fold, 5000, 1000) + [chain(1000, 150, kick_down)],
+         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d"],
+         ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d"]),
+        ("nfet_01v8", [chain(2000, 2000, tail), chain(2000, 2000, track), chain(1000, 2000, units_of_nbias),
+                       chain(1000, 2000, detector)],
+         ["adapt", "track", "nbias", "kick_up"],
+         ["adapt", "vss", "tail", "nz", "track", "pref", "kick_dn_d", "kick_up_d"]),
+    ]
+
+    # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, replicas and overshoot mirror
+    loads = interleave("UFFUUAABBFFUUF", {"U": ("sense_load", "gate"), "F": ("set_load", "fold"),
+                                          "A": ("sense_load", "sense_load"), "B": ("set_load", "set_load")}, "vdd")
+    limit = interleave("LLLL", {"L": ("pref", "adapt")}, "replica")
+    units_of_pref = interleave("OOOPPDD", {"O": ("pref", "kick_up_d"), "P": ("pref", "pref"),
+                                           "D": ("kick_dn", "kick_dn_d")}, "vdd")
+    null = interleave("XXXX", {"X": ("nz", "comp")}, "vout")
+    replicas = interleave("RRRRZZ", {"R": ("gate", "replica"), "Z": ("gate", "track")}, "vdd", start="source")
+    kick_up = interleave("D" + "K" * 48, {"D": ("kick_up_d", "kick_up_d"), "K": ("kick_up_d", "gate")}, "vdd")
+    pmos = [
+        ("pfet_01v8_lvt", islands_of(loads, 2000, 1000), ["sense_load", "set_load", "gate", "fold"],
+         ["vdd", "gate", "fold", "sense_load", "set_load"]),
+        ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(7000, 1000, null),
+                           chain(4000, 1000, [("nz", ["nz", "vout"])])],
+         ["pref", "kick_dn", "nz"],
+         ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz"]),
+        ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d"],
+         ["replica", "vdd", "track", "kick_up_d", "gate"]),
+    ]
+    right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
+
+    well = stack(d, x, right, 40000, nmos, "vss", "psdm") + 1000
+    top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
+    d.box("nwell", x - 1000, well, right + 1000, top + 100)
+    d.finish({"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias"})
+    return d.cell
+
+
 def draw_ota():
-    nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "tail", "cas1", "cas2", "mirror", "first",
+    nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "run", "tail", "cas1", "cas2", "mirror", "first",
             "vcas", "sink", "pbias", "load1", "load2"]
-    side = 70500
+    side = 100000
     left = side + 5000
     d = Drawing("nr_ota", {net: left + k * CHANNEL for k, net in enumerate(nets)})
     x = left + len(nets) * CHANNEL + 1000
@@ -349,29 +434,30 @@ def draw_ota():
          ["vcas", "cas1", "cas2", "nbias"], ["cas1", "cas2", "mirror", "first", "sink", "pbias"]),
     ]
 
-    # PMOS: mirror, its cascodes, then the output device with the cascode bias pair
+    # PMOS: mirror, its cascodes, then the output device with its hold switch and the cascode bias pair
     mirror = units("ABBAABBA", ("mirror", "vdd", "load1"), ("mirror", "vdd", "load2"))
     loads = units("ABBABAAB", ("pbias", "load1", "mirror"), ("pbias", "load2", "first"))
     pmos = [
         ("pfet_01v8_lvt", islands_of(mirror, 9000, 4000), ["mirror", "vdd"], ["vdd", "load1", "load2"]),
         ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
         ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 8 + ["vdd"]]], 10000, 4000)
+         + [chain(1000, 500, [("run", ["first", "vdd"])])]
          + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
-         ["first", "pbias", "vdd", "vcas"], ["vdd", "vset", "pbias", "vcas"]),
+         ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
     ]
     right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
 
     well = stack(d, x, right, 2000, nmos, "vss", "psdm") + 1000
     top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
     d.box("nwell", x - 1000, well, right + 1000, top + 100)
-    d.finish({"vdd", "vss", "vref", "fb", "vset", "nbias"})
+    d.finish({"vdd", "vss", "vref", "fb", "vset", "nbias", "run"})
     return d.cell
 
 
 def main(folder="build/gds"):
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (draw_pass(), draw_ota()):
+    for cell in (draw_pass(), draw_fast(), draw_ota()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
         library.write_gds(out / f"{cell.name}.gds")
