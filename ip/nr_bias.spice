@@ -1,6 +1,6 @@
 * nr_bias: beta-multiplier bias, start-up hold and minimum load
 
-.subckt nr_bias vdd vss nbias gate vset vout
+.subckt nr_bias vdd vss vref nbias gate vset run vout
 
 * core mirror
 * lvt at L 4 for output resistance, 0.5 uA at Vsg 0.54 V (0.65 V slow)
@@ -71,11 +71,14 @@ xin run hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.
 * hold switches
 * L 1 for 4 nA of off leakage when fast and hot, W 8 to hold gate within 50 mV of vdd at release
 xsg gate run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* small, hold rests within 2 mV of vss once the core runs
-xsv vset hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vset waits at vref, above the fast stage's input range, so that vout follows vset from the
+* moment of release. Held at vss, vset slewed past its target while vout still lagged by 0.3 to
+* 0.5 V, and the slow loop overshot. lvt, to pass 0.6 V from 1.1 V of supply.
+xsv vset hold vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * minimum load
-* eight nbias units, 8.2 uA at typical, still 7.6 uA at 0.2 V on vout
-xsink vout nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+* sixteen nbias units, 16.4 uA at typical; the pass device needs this much current at no load
+* for the fast loop's output pole
+xsink vout nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=72.64 ps=72.64
 
 .ends nr_bias

@@ -61,8 +61,9 @@ XCX mirror vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
 
 * hold
 * While the bias holds the regulator, the output device is turned off, so that vset rests on
-* the hold switch and the first stage does not integrate. A switch on vset alone lost against
-* the output device, and vset sat near 1 V during an under-voltage hold.
-XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the hold switch and the first stage does not integrate. A switch on vset alone loses against
+* the output device, which the first stage drives fully on while vout is low. L 4 keeps its
+* leakage into first, an offset at the input, near 1 nA when fast and hot.
+XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends nr_ota

@@ -441,7 +441,7 @@ def draw_ota():
         ("pfet_01v8_lvt", islands_of(mirror, 9000, 4000), ["mirror", "vdd"], ["vdd", "load1", "load2"]),
         ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
         ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 8 + ["vdd"]]], 10000, 4000)
-         + [chain(1000, 500, [("run", ["first", "vdd"])])]
+         + [chain(1000, 4000, [("run", ["first", "vdd"])])]
          + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
          ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
     ]

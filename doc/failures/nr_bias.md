@@ -39,3 +39,21 @@ almost nothing, the core's own leakage lifts ncore, and hold falls at 0.41 to 0.
 before the resistor reaches 10 mV (0.41 to 0.59 V). The core still conducts well before the
 pass device can (0.9 V slow, 0.6 V fast), and at DC the zero state is not stable, because the
 stack pulls hold up with nbias at zero and hold starts the core.
+
+## An under-voltage comparator broke the operating point
+
+To stop the slow loop winding up while the cell is below its range, we tried a comparator that
+held the regulator whenever a res_high_po divider of vdd fell below vref (1.11 V rising, 1.08 V
+falling, hysteresis from a switch across the top segment). It drove the existing hold node at
+first, and then a NOR with hold into run. Both versions made ngspice's operating point fail: at
+1.15 V and 500 uA, gmin and source stepping both stopped at typical, and at the slow corner
+every regulator deck failed its operating point. Source stepping crosses the comparator's
+threshold with the whole regulator switching state, and the hysteresis loop gives it a fold to
+step across. With the comparator's output cut from run the same decks converged. The comparator
+also ran out of headroom at the slow corner (lvt pair, tail and lvt mirror need about 1.2 V at
+0 C), so it held the regulator at 1.15 V. A pull-down of W 0.42 L 20 made the kit's model
+return NaN at the slow corner with the supply at zero; L 8 did not.
+
+We removed the comparator. What stayed from that work is the hold's action inside the OTA (its
+output device is switched off while the regulator is held) and vset waiting at vref rather
+than at vss. The restart after a dip of the cell is still open, see the pending list.

@@ -90,3 +90,35 @@ conduct while vset is below about 0.5 V and then wakes with a step.
 
 The fast corner with 100 pF and code 31 still peaks at 1.21 V. There the OTA drives vset up fastest
 and the pair wakes with the largest step. It is open.
+
+## No-load margin closed with a load-dependent stage
+
+With the slow loop closed, the fast loop's return ratio at no load and 100 pF peaks between
+0.2 and 0.5 MHz and crosses 0 dB at 0.5 MHz, where the output pole (about 0.2 MHz with 10 uA
+in the pass device) has already turned the phase. Each of these alone was run and was not enough
+(typical, no load, 100 pF):
+
+| Change | Margin |
+|---|---|
+| none | 14 deg |
+| nulling resistance 4/gm of the pass device, ideal | 32 deg |
+| Cc of the OTA 4 times larger | 20 deg |
+| tail 1 uA, Cc 4 times larger, minimum load 16 uA | 40 deg |
+| same with a fixed nulling resistor of about 25 kOhm | 53 deg, but 31 deg at 500 uA and 10 pF |
+| tail from a 1/128 replica, ideal, fixed 15 kOhm | 40 deg, and 9 deg at 500 uA and 10 pF |
+
+The stage's Gm and its nulling resistance both have to follow the load. The tail now takes a
+limited copy of the pass current, and the nulling resistance is an lvt device in triode whose
+gate sits one diode drop below vout, the diode fed with 1/128 of the pass current. The minimum
+load is 16 uA and the OTA's Cc 20 pF. With real devices this gives 47 degrees or more at every
+point of the three corners (the worst is no load with 100 pF at the fast corner).
+
+The first real version took the nulling diode's current from the same limited copy as the tail.
+Its resistance then fell only 2.3 times from no load to 500 uA, and the loop crossed at 10 to 40
+MHz with 3 to 25 degrees above 150 uA. A second, unlimited replica fixed it.
+
+A first try with the old lvt overshoot mirror latched the regulator off at the fast corner with
+no load: the mirror leaks 2 to 3 uA into the gate when fast and hot, the weaker stage could not
+sink it, the pass device turned off, and the load-dependent tail fell with it. The mirror is now
+regular Vt. That cost overshoot at 0 pF (80 mV at the fast corner), and a detector capacitor of
+1.6 pF with 28 kOhm, in place of 0.8 pF with 55 kOhm, took 7 to 8 mV of it back.
