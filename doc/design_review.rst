@@ -4,7 +4,9 @@ Design review
 The plan was read before any design work by reviewers who had no part in it. They worked concrete
 cases through it (headroom, range, stability and start-up at the worst corner) and reported only
 faults that they could show. A second read of the plan added SR-1. Three more cases came
-out of the first simulations of the whole regulator (RUN-1 to RUN-3). The table keeps each finding,
+out of the first simulations of the whole regulator (RUN-1 to RUN-3). The review of the first
+circuit found LR-1 to LR-4, and the review of the change that answered them found CR-1 to CR-4;
+CR-5 came out of the first runs of that change. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -114,3 +116,69 @@ stands in ``signoff/pending``.
        adds no rest current or small-signal gain. At the fast corner the lvt overshoot mirror
        still leaks 2 to 3 uA at rest.
      - ``load_step`` at 0 and 100 pF, every corner
+   * - LR-1
+     - Slow-loop windup. While vout can't follow (10 us ramp, or the cell below its range) the
+       OTA drives vset towards vdd, and vout follows it when the cell returns: 1.214 V at
+       start-up (fast, 100 pF, code 31), 1.13 to 1.36 V after a dip to 0.9 V.
+     - Serious
+     - The hold now also switches the OTA's output device off and parks vset at vref. Start-up
+       peaks at 1.065 V at worst (typical, 100 pF, code 31) and 1.012 V at the fast corner. An
+       under-voltage comparator that re-armed the hold was tried and removed, because it broke
+       the operating point (``doc/failures/nr_bias.md``). Not closed.
+     - ``startup`` (row ``startup_peak``), ``restart`` (row ``restart_peak``)
+   * - LR-2
+     - No load, 100 pF: fast-loop margin 13.8 degrees (typical). A fixed nulling resistor can't
+       span 10 to 500 uA in the pass device.
+     - Serious
+     - The fast stage's tail takes a limited 1/64 copy of the pass current, the nulling
+       resistance is an lvt device in triode biased from an unlimited 1/128 copy, the minimum
+       load is 16 uA and the OTA's Cc 20 pF. Schematic runs give 46.6 degrees or more at every
+       point and corner.
+     - ``loop_fast`` at iload 0 (row ``fast_loop_phase_margin_no_load``) and every locked point
+   * - LR-3
+     - Load step: overshoot 72.9 mV at slow, 0 pF; undershoot 68.7 mV at slow, 100 pF.
+       Extraction adds capacitance on the gate and vout.
+     - Serious
+     - The load-dependent tail gives the stage about 4.5 uA from 50 uA of load up. Undershoot is
+       58.5 mV or less in schematic runs. Overshoot at 0 pF reaches about 73 mV at the fast
+       corner, because the overshoot mirror had to become regular Vt (CR-5). Not closed.
+     - ``load_step`` at 0 and 100 pF, every corner, on the extracted core
+   * - LR-4
+     - OTA supply coupling -50.5 dB at the fast corner (row -55 dB).
+     - Degrades margin
+     - Not mended in this round; the regulator's supply rejection stays above 80 dB.
+     - ``ota_supply`` (row ``ota_supply_coupling``)
+   * - CR-1
+     - A hold that only pulls vset to vss loses against the OTA's output device, which the first
+       stage drives fully on while vout is low: vset sat near 1 V in a hold at the fast corner.
+     - Serious
+     - The hold switches the OTA's output device off (XMH, gate on run).
+     - ``startup``, ``restart``
+   * - CR-2
+     - Released from vss, vset slews past its target while vout still lags by 0.3 to 0.5 V,
+       because the fast stage's NMOS pair does not conduct below about 0.5 V (1.080 V at the
+       fast corner, code 31, 100 pF).
+     - Serious
+     - vset is parked at vref during the hold. At start-up the hold releases near 0.55 V of
+       supply, where the switch can't pass 0.6 V, so the case is only partly mended.
+     - ``startup`` (row ``startup_peak``)
+   * - CR-3
+     - A nulling resistance set as a constant over the tail current gives Gm times Rz of about
+       1.4, and no constant meets both the no-load and the 500 uA, 10 pF points.
+     - Serious
+     - The nulling resistance follows the pass current instead, from its own unlimited replica
+       (3 to 25 degrees above 150 uA with the limited copy, 47 or more with its own).
+     - ``loop_fast`` at every point
+   * - CR-4
+     - The limiter holds the tail replica's drain near vdd, so it copies 0.27 (fast) to 0.70
+       (slow) of a 1/64 share of the pass current.
+     - Degrades margin
+     - Kept. The load step and the loop benches run with the real replica at every corner.
+     - ``load_step``, ``loop_fast``
+   * - CR-5
+     - Fast corner, no load. The lvt overshoot mirror leaks 2 to 3 uA into the gate at rest,
+       more than the lighter stage sinks, and the regulator latched off (vout 0.08 V).
+     - Serious
+     - The overshoot mirror is regular Vt.
+     - ``loop_fast`` and ``quiescent`` at the fast corner
+
