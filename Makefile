@@ -8,7 +8,7 @@ REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiesc
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 
-.PHONY: all venv tables netlists layout layout-plot unit signoff test pending clean
+.PHONY: all venv tables netlists layout crossings layout-plot unit signoff test pending clean
 
 all: netlists
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
@@ -54,3 +54,7 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+# Block benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings: netlists layout
+	$(PYTHON) tools/crossings.py --out doc/crossings.md

@@ -34,12 +34,19 @@ Each leaf is one hand-written SPICE subcircuit in `ip/`, except the divider, whi
 `ip/north_rail.spice` wires the leaves with estimated wire loads and ties vsense to vout. It also
 has a core subcircuit with both loop-break points brought out, which the loop benches use.
 
+The pass device, the fast stage and the OTA are drawn by `layout/core.py` (gdstk), and every
+regulator bench simulates them from Magic's extraction (capacitance only); the bias and the
+divider stay schematic. `signoff/core.toml` checks the three cells alone: DRC in KLayout and
+Magic, LVS in netgen, and one block bench each on the extracted netlist.
+
+![Drawn core](doc/core_layout.png)
+
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
 | nr_pass | pfet_01v8, L 0.15 um, 1.28 mm in eight instances | load + 10 uA |
-| nr_fast | current-mirror OTA with an NMOS pair, Miller capacitor to the pass gate with a nulling resistor, and capacitively coupled spike paths in both directions | about 15 uA |
-| nr_ota | lvt input pair, cascoded lvt mirror, Cc returned to a cascode source | 2.4 uA |
-| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset, 8 uA minimum load on vout | 10 uA with the sink |
+| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, and capacitively coupled spike paths in both directions | about 8 uA at no load |
+| nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, output device switched off during the hold | 2.4 uA |
+| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref), 16 uA minimum load on vout | 18 uA with the sink |
 | nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
 
 ## Ports
@@ -113,6 +120,8 @@ at 133 kHz with 69 degrees.
 |---|---|
 | `make` | regenerates the divider and runs the regulator benches at the typical corner, then prints their table |
 | `make test` | unit tests, `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make layout` | draws nr_pass, nr_fast and nr_ota with `layout/core.py` into `build/gds` |
+| `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.md` |
 | `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners into `build/tables` |
 | `bash .ci/run` | installs the Python packages into `.venv` and runs `make test` |
 
