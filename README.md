@@ -73,46 +73,51 @@ alike in every run.
 
 ## Results
 
-Figures below come from the `signoff run signoff/north_rail.toml` inside `.ci/run` on a clean
-clone of this design, run on 2026-12-24. Every figure is from the schematic netlists (no layout is drawn yet), at the typical
-(tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and capacitors high) and fast (ff, 1.5 V,
-70 C, low) corners. Rows marked extracted in the specification are judged on the schematic until
-the core is drawn. Unmet rows stand in `signoff/pending` with their reasons.
+Figures below come from one `signoff run signoff/north_rail.toml` on this design, run on
+2026-12-24 after `make layout`. The pass device, the fast stage and the OTA are simulated from
+Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
+So every row below mixes extracted and schematic blocks, which the Netlist column calls
+"extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
+capacitors high) and fast (ff, 1.5 V, 70 C, low). Unmet rows stand in `signoff/pending` with
+their reasons.
 
-| Row (limit) | Typical | Worst over the corners | Status |
+| Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.009 mV | 0.046 mV (fast) | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.91 mV | 1.94 mV (slow) | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -6.2 to 7.8 mV | -6.2 to 7.8 mV | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 60.6 mV | 68.7 mV (slow, 100 pF) | met |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 65.5 mV | 72.9 mV (slow, 0 pF) | missed, pending |
-| Settling to 2 mV after either edge (at most 10 us) | 1.98 us | 2.54 us (slow) | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.1 deg | 57.1 deg (typical, 50 uA, 100 pF) | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 68.9 deg | 60.6 deg (fast, 50 uA, 100 pF) | met |
-| Dropout at 500 uA, slow corner (at most 200 mV) | | 33.8 mV | met |
-| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 83.0 dB | 81.9 dB (fast) | met |
-| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.4 uA | | met; stretch missed |
-| Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 13.0 uVrms | 13.5 uVrms (slow) | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.048 V | 1.214 V (fast, 100 pF, code 31) | missed, pending |
-| Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | 0.950 V | met |
-| Bias resistor voltage after start-up (at least 10 mV) | 50.3 mV | 44.5 mV (slow) | met |
+| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.030 mV (fast) | extracted core | met |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.94 mV (fast) | extracted core | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -6.5 to 7.3 mV | extracted core | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 73.9 mV (slow, 0 pF) | extracted core | missed, pending |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 78.8 mV (fast, 0 pF) | extracted core | missed, pending |
+| Settling to 2 mV after either edge (at most 10 us) | 2.84 us (slow, 100 pF) | extracted core | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.5 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 76.3 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Dropout at 500 uA, slow corner (at most 200 mV) | 43.1 mV | extracted core | met |
+| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.0 dB (slow, 1.25 V) | extracted core | met |
+| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.0 uA | extracted core | met; stretch missed |
+| Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
+| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.068 V (typical, 100 pF, code 31) | extracted core | missed, pending |
+| Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
+| Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
 | Model against transistors over the trim codes (at most 1.5 mV) | | | not built, pending |
 
 The project's own rows from the design review:
 
-| Row (limit) | Typical | Worst over the corners | Status |
+| Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 13.8 deg | 13.8 deg (typical, 100 pF) | missed, pending |
-| Slow-loop phase margin with no external load (at least 45 deg) | 67.0 deg | 54.9 deg (fast, 100 pF) | met |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.00000006 mV | 0.0000002 mV | met |
-| Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | | 0.152 V | met |
-| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | | 66.2 mV | met |
-| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -68.3 dB | -50.5 dB (fast) | missed, pending |
-| Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 1.6 kOhm | 31.9 kOhm (slow) | met |
-| Divider noise over its 4kTR figure (0.8 to 1.25) | 0.999 | 0.976 (slow) | met |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 44.7 deg (fast, 100 pF) | extracted core | missed, pending |
+| Slow-loop phase margin with no external load (at least 45 deg) | 72.5 deg (fast, 100 pF) | extracted core | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.321 V (fast, 0 pF, code 31) | extracted core | missed, pending |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000013 mV | extracted core | met |
+| Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.150 V | extracted nr_pass | met |
+| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | -54.6 mV | extracted core | missed, pending |
+| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
+| Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
+| Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
 
-At typical, 50 uA and 100 pF the fast loop crosses 0 dB at 0.95 MHz with 57 degrees, and the slow loop
-at 133 kHz with 69 degrees.
+`signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
+Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
+gate floor 0.150 V, fast-stage DC gain 35.2 dB at worst against 34 dB, OTA open-loop gain
+86.6 dB at worst against 70 dB).
 
 ## Using it
 
