@@ -139,7 +139,7 @@ stands in ``signoff/pending``.
      - Load step: overshoot 72.9 mV at slow, 0 pF; undershoot 68.7 mV at slow, 100 pF.
        Extraction adds capacitance on the gate and vout.
      - Serious
-     - The load-dependent tail gives the stage about 4.5 uA from 50 uA of load up. Undershoot is
+     - The load-dependent tail gives the stage about 2.8 uA at 50 uA and 6.5 uA at 500 uA (typical). Undershoot is
        58.5 mV or less in schematic runs. Overshoot at 0 pF reaches about 73 mV at the fast
        corner, because the overshoot mirror had to become regular Vt (CR-5). Not closed.
      - ``load_step`` at 0 and 100 pF, every corner, on the extracted core

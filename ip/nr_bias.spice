@@ -73,7 +73,9 @@ xin run hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.
 xsg gate run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * vset waits at vref, above the fast stage's input range, so that vout follows vset from the
 * moment of release. Held at vss, vset slewed past its target while vout still lagged by 0.3 to
-* 0.5 V, and the slow loop overshot. lvt, to pass 0.6 V from 1.1 V of supply.
+* 0.5 V, and the slow loop overshot. lvt, to pass 0.6 V from 1.1 V of supply. A 10 us ramp
+* releases the hold near 0.55 V of supply, before the switch can pass vref, so vset then starts
+* near vss and the start-up peak is still open.
 xsv vset hold vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * minimum load

@@ -9,8 +9,8 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * tail, load-dependent part
 * The pair's Gm must follow the pass device's gm, or the loop has no margin at no load. A
 * 1/64 copy of the pass device feeds the tail through a 1 to 4 mirror, and the lvt device in
-* series limits the copy to about 2 uA, so the tail runs from about 1.5 uA at no load to
-* about 4.5 uA from 50 uA of load up.
+* series caps the copy at about 2 uA. The tail runs from about 1.2 uA at no load to 2.8 uA at
+* 50 uA and 6.5 uA at 500 uA (typical).
 xreplica replica gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * four units of the pref diode
 xlimit adapt pref replica vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
@@ -50,7 +50,7 @@ xcomp comp gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * A fixed resistor can't hold the zero near the crossover from 10 to 500 uA, so the nulling
 * resistance is an lvt device in triode between vout and Cm, whose gate sits one diode drop
 * below vout. The diode carries 1/128 of the pass current, so the resistance falls with the
-* pass device's gm: about 30 kOhm at no load and under 2 kOhm at 500 uA.
+* pass device's gm: about 38 kOhm at no load and 3.5 kOhm at 500 uA (typical).
 xreplica_z track gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xtrack track track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to xtrack

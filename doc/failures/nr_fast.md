@@ -110,8 +110,9 @@ in the pass device) has already turned the phase. Each of these alone was run an
 The stage's Gm and its nulling resistance both have to follow the load. The tail now takes a
 limited copy of the pass current, and the nulling resistance is an lvt device in triode whose
 gate sits one diode drop below vout, the diode fed with 1/128 of the pass current. The minimum
-load is 16 uA and the OTA's Cc 20 pF. With real devices this gives 47 degrees or more at every
-point of the three corners (the worst is no load with 100 pF at the fast corner).
+load is 16 uA and the OTA's Cc 20 pF. On the schematic this gives 47 degrees or more at every
+point of the three corners. On the extracted core the worst point, no load with 100 pF at the
+fast corner, falls to 44.7 degrees, and that row stays open.
 
 The first real version took the nulling diode's current from the same limited copy as the tail.
 Its resistance then fell only 2.3 times from no load to 500 uA, and the loop crossed at 10 to 40
