@@ -318,6 +318,17 @@ def stack(d, x, right, cursor, rows, tie, implant):
     return cursor
 
 
+def stage(d, x, base, nmos, pmos, ports):
+    """NMOS rows from base up, PMOS rows in one nwell above them, then tracks and port labels."""
+    right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
+
+    well = stack(d, x, right, base, nmos, "vss", "psdm") + 1000
+    top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
+    d.box("nwell", x - 1000, well, right + 1000, top + 100)
+    d.finish(ports)
+    return d.cell
+
+
 def draw_pass():
     # the load current leaves on 2 um tracks
     d = Drawing("nr_pass", {"gate": 0, "vout": 2000, "vdd": 4500}, {"vout": 2000, "vdd": 2000})
@@ -398,13 +409,7 @@ def draw_fast():
         ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d"],
          ["replica", "vdd", "track", "kick_up_d", "gate"]),
     ]
-    right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
-
-    well = stack(d, x, right, 40000, nmos, "vss", "psdm") + 1000
-    top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
-    d.box("nwell", x - 1000, well, right + 1000, top + 100)
-    d.finish({"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias"})
-    return d.cell
+    return stage(d, x, 40000, nmos, pmos, {"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias"})
 
 
 def draw_ota():
@@ -445,13 +450,7 @@ def draw_ota():
          + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
          ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
     ]
-    right = x + max(row_width(islands) for _, islands, *_ in nmos + pmos)
-
-    well = stack(d, x, right, 2000, nmos, "vss", "psdm") + 1000
-    top = stack(d, x, right, well + 500, pmos, "vdd", "nsdm")
-    d.box("nwell", x - 1000, well, right + 1000, top + 100)
-    d.finish({"vdd", "vss", "vref", "fb", "vset", "nbias", "run"})
-    return d.cell
+    return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run"})
 
 
 def main(folder="build/gds"):
