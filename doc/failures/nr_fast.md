@@ -123,3 +123,11 @@ no load: the mirror leaks 2 to 3 uA into the gate when fast and hot, the weaker 
 sink it, the pass device turned off, and the load-dependent tail fell with it. The mirror is now
 regular Vt. That cost overshoot at 0 pF (80 mV at the fast corner), and a detector capacitor of
 1.6 pF with 28 kOhm, in place of 0.8 pF with 55 kOhm, took 7 to 8 mV of it back.
+
+## Extraction took the undershoot over its limit
+
+With the three core cells simulated from Magic's extraction, the undershoot at 0 pF reached
+73.9 mV at the slow corner (66.7 to 69.7 mV elsewhere), against 58.5 mV at most on the
+schematic of the same stage. The drawn gate and vout wiring adds about 15 mV, which is the
+margin the review of the first circuit asked for and did not get. The row stands open; a
+larger load-dependent tail at 50 uA, or a faster undershoot mirror, is where we would look next.

@@ -61,3 +61,11 @@ limited here, but the block row is unmet.
 Breaking the loop with a 1 GH inductor and a 1 F capacitor gave random AC results above 10 kHz once
 the DC gain passed 100 dB. The bench now closes the loop through a VCVS copy of vset and an RC
 low-pass of 1 ohm and 1 GF.
+
+## A hold on vset alone lost against the output device
+
+A run with the hold switch of the old size on vset (nfet W 2 L 0.5) and the cell held at 1.05 V
+at the fast corner left vset near 1 V during the hold, because the first stage, seeing vout
+low, drives the output device fully on. A switch 20 times wider held vset at 63 mV, but vset
+jumped to 1.1 V within 0.12 us of release. The hold now also turns the output device off
+(XMH, gate on run), so that vset rests on the switch and the first stage does not integrate.
