@@ -9,13 +9,10 @@ xbias vdd vss vref nbias gate vset run vout nr_bias
 xdivider vdd vss vout fb trim0 trim1 trim2 trim3 trim4 nr_divider
 
 * estimated wire loads
-cwire_gate gate vss 40f
-cwire_vset vset vss 15f
-cwire_ota ota_out vss 5f
+* Only the nets that reach the schematic blocks carry one; the drawn cells bring
+* their own wiring in their extraction.
 cwire_fb fb vss 15f
 cwire_nbias nbias vss 30f
-cwire_vout vout vss 60f
-cwire_vsense vsense vss 10f
 .ends
 
 .subckt north_rail vdd vss vref trim0 trim1 trim2 trim3 trim4 vout

@@ -43,8 +43,9 @@ xmirror fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 xdown gate fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller compensation
-* 7.2 pF, crossover near 1 MHz at 50 uA and 100 pF; bottom plate on the gate
-xcomp comp gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* 7.2 pF, crossover near 1 MHz at 50 uA and 100 pF
+* Bottom plate on comp, so that its substrate capacitance stays off the gate
+xcomp gate comp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * nulling device
 * A fixed resistor can't hold the zero near the crossover from 10 to 500 uA, so the nulling
@@ -76,7 +77,7 @@ xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 * 1.6 pF with about 28 kOhm, 45 ns. A load edge moves vout at 1 V/us or more and kicks the path, while
 * the start-up rise of about 0.1 V/us stays inside the dead zone. At 0.25 us the path held vout back
 * during start-up and the slow loop wound up to 1.15 to 1.3 V.
-xdet_up_cap vout kick_up sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xdet_up_cap kick_up vout sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 * about 28 kOhm to nbias
 xdet_up_bias nbias kick_up vss sky130_fd_pr__res_high_po w=0.35 l=30
 * two half units, 1 uA at rest
@@ -90,8 +91,8 @@ xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=
 xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
 
 * undershoot spike path
-* 0.8 pF, as the overshoot detector
-xdet_dn_cap vout kick_dn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 0.8 pF, bottom plates of both detectors on vout
+xdet_dn_cap kick_dn vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * about 0.28 MOhm to pref
 xdet_dn_bias pref kick_dn vss sky130_fd_pr__res_high_po w=0.35 l=300
 * two units of the pref diode, 1 uA at rest

@@ -352,9 +352,9 @@ def draw_fast():
     x = left + len(nets) * CHANNEL + 1000
 
     # MIM capacitors, stacked at the left
-    mim(d, 1000, 4000, 60000, 60000, "comp", "gate")
-    mim(d, 1000, 68300, 28300, 28300, "vout", "kick_up")
-    mim(d, 1000, 100900, 20000, 20000, "vout", "kick_dn")
+    mim(d, 1000, 4000, 60000, 60000, "gate", "comp")
+    mim(d, 1000, 68300, 28300, 28300, "kick_up", "vout")
+    mim(d, 1000, 100900, 20000, 20000, "kick_dn", "vout")
 
     # spike path resistors below the devices
     # The 300 um body folds into ten, which brings both its ends to the bottom, so

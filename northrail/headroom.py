@@ -8,9 +8,19 @@ from .netlist import mosfets
 from .spice import ROOT, SimulationError, regulator, run, signoff_paths
 GATE_FLOOR = 0.15
 LOAD = "500u"
-# Switches, logic and the spike paths' offset sources are not judged by saturation headroom. The offset
-# sources carry more than their detectors at rest, so they sit in triode by design.
-SWITCHING = ("xdivider.", "xbias.xsg", "xbias.xsv", "xfast.xoffset_")
+# Switches, and devices in triode by design, are not judged by saturation headroom. They are found by
+# their nets, since an extracted cell numbers its devices afresh.
+SWITCHING_CELLS = ("nr_divider",)
+IN_TRIODE = {
+    # hold switches of the start-up
+    ("nr_bias", "run", frozenset(("gate", "vdd"))),
+    ("nr_bias", "hold", frozenset(("vset", "vref"))),
+    # spike-path offset sources, which carry more than their detectors at rest
+    ("nr_fast", "pref", frozenset(("kick_up_d", "vdd"))),
+    ("nr_fast", "nbias", frozenset(("kick_dn_d", "vss"))),
+    # pass-device copy, held at the limiter's current above light load
+    ("nr_fast", "gate", frozenset(("replica", "vdd"))),
+}
 IDLE_CURRENT = 1e-9
 
 
@@ -49,13 +59,17 @@ def headroom(vds, vdsat):
     return abs(vds) - abs(vdsat)
 
 
+def excluded(device):
+    return device.cell in SWITCHING_CELLS or (device.cell, device.gate, device.channel) in IN_TRIODE
+
+
 def main():
     try:
         header, netlist, folder = signoff_paths("headroom")
         folder = Path(folder)
         text = Path(netlist).read_text() + (ROOT / "ip" / "north_rail.spice").read_text()
         devices = mosfets(text, "north_rail", "xdut")
-        probes = [f"@{vector}[{quantity}]" for vector, _, _ in devices for quantity in ("vds", "vdsat", "id")]
+        probes = [f"@{device.vector}[{quantity}]" for device in devices for quantity in ("vds", "vdsat", "id")]
         output = run(folder, "headroom", deck(header, netlist, probes), timeout=600)
         values = parse(output, ["v(vout)", "v(vdd)", "v(xdut.xcore.gate)", *probes])
     except SimulationError as error:
@@ -63,13 +77,14 @@ def main():
         return 1
 
     rows, judged = [], []
-    for vector, device, path in devices:
-        vds, vdsat, current = (values[f"@{vector}[{quantity}]"] for quantity in ("vds", "vdsat", "id"))
+    for device in devices:
+        vds, vdsat, current = (values[f"@{device.vector}[{quantity}]"] for quantity in ("vds", "vdsat", "id"))
         margin = headroom(vds, vdsat)
-        switching = any(part in path for part in SWITCHING) or abs(current) < IDLE_CURRENT
-        rows.append(f"{path:40s} {device:14s} {current * 1e6:10.3f} uA  vds {vds:+.3f}  vdsat {vdsat:.3f}  margin {margin * 1000:7.1f} mV" + "  (switch or idle)" * switching)
+        switching = excluded(device) or abs(current) < IDLE_CURRENT
+        rows.append(f"{device.path:40s} {device.device:14s} {current * 1e6:10.3f} uA  vds {vds:+.3f}  vdsat {vdsat:.3f}  "
+                    f"margin {margin * 1000:7.1f} mV" + "  (switch, idle or triode by design)" * switching)
         if not switching:
-            judged.append((margin, path))
+            judged.append((margin, device.path))
     (folder / "headroom.txt").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
     if not judged:

@@ -1,6 +1,7 @@
 """Kit transistors of a hierarchical SPICE netlist, by instance path."""
 
 import re
+from typing import NamedTuple
 
 KIT_MOSFET = re.compile(r"sky130_fd_pr__([np]fet_01v8(?:_lvt)?)$", re.I)
 
@@ -34,13 +35,24 @@ def subcircuits(text):
     return found
 
 
+class Mosfet(NamedTuple):
+    vector: str
+    device: str
+    path: str
+    cell: str
+    gate: str
+    channel: frozenset
+
+
 def instance_target(line):
     words = [word for word in line.split() if "=" not in word]
     return words[0].lower(), words[-1].lower()
 
 
 def mosfets(text, top, prefix):
-    """(vector prefix, device type, instance path) of every kit MOSFET under the subcircuit top."""
+    """Every kit MOSFET under the subcircuit top, with its cell and its nets in that cell.
+
+    The channel is the set of drain and source nets, as an extracted netlist may give them in either order."""
     cells = subcircuits(text)
     if top.lower() not in cells:
         raise ValueError(f"no subcircuit {top} in the netlist")
@@ -52,7 +64,9 @@ def mosfets(text, top, prefix):
             kit = KIT_MOSFET.search(target)
             if kit:
                 device = kit.group(1).lower()
-                found.append((f"m.{path}.{name}.msky130_fd_pr__{device}", device, f"{path}.{name}"))
+                drain, gate, source = [word.lower() for word in line.split()[1:4]]
+                found.append(Mosfet(f"m.{path}.{name}.msky130_fd_pr__{device}", device, f"{path}.{name}",
+                                    cell, gate, frozenset((drain, source))))
             elif target.startswith("sky130_fd_pr__"):
                 continue
             elif target in cells:

@@ -1,6 +1,6 @@
 import pytest
 
-from northrail.headroom import ReportError, parse
+from northrail.headroom import ReportError, excluded, parse
 from northrail.netlist import mosfets
 from northrail.trim import deck
 
@@ -21,10 +21,33 @@ xm3 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 
 def test_every_kit_mosfet_is_found_with_its_path():
     found = mosfets(TEXT, "top", "xdut")
-    paths = sorted(path for _, _, path in found)
+    paths = sorted(device.path for device in found)
     assert paths == ["xdut.xleft.xm1", "xdut.xleft.xm2", "xdut.xm3", "xdut.xright.xm1", "xdut.xright.xm2"]
-    vectors = {path: vector for vector, _, path in found}
-    assert vectors["xdut.xleft.xm2"] == "m.xdut.xleft.xm2.msky130_fd_pr__pfet_01v8_lvt"
+    by_path = {device.path: device for device in found}
+    assert by_path["xdut.xleft.xm2"].vector == "m.xdut.xleft.xm2.msky130_fd_pr__pfet_01v8_lvt"
+    assert by_path["xdut.xleft.xm2"].cell == "leaf"
+    assert by_path["xdut.xleft.xm2"].gate == "b"
+    assert by_path["xdut.xleft.xm2"].channel == frozenset(("a", "vdd"))
+    assert by_path["xdut.xm3"].cell == "top"
+
+
+FAST = """
+.subckt nr_fast vdd vss kick_up_d pref replica gate
+xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+X7 vdd pref kick_up_d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+X8 kick_up_d gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+X9 replica pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+.ends
+"""
+
+
+def test_triode_devices_are_found_by_their_nets_in_either_order():
+    verdicts = {device.path: excluded(device) for device in mosfets(FAST, "nr_fast", "xdut")}
+    # the schematic's offset source and an extracted copy with drain and source swapped
+    assert verdicts["xdut.xoffset_up"] and verdicts["xdut.x7"]
+    # same drain with another gate, and same gate with another drain, are judged
+    assert not verdicts["xdut.x8"]
+    assert not verdicts["xdut.x9"]
 
 
 def test_unknown_top_or_cell_fails():

@@ -33,12 +33,15 @@ def simulate(bench, corner, points):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *points]
     done = subprocess.run(command, capture_output=True, text=True)
     table = Path("build/signoff") / f"crossings.sim.{bench}" / "spec" / "table.md"
-    if done.returncode != 0 or not table.exists():
-        raise SystemExit(f"crossings: {' '.join(command)} failed\n{done.stdout}{done.stderr}")
-    rows = [line for line in table.read_text().splitlines() if line.startswith("| ") and not line.startswith("| Row ")]
+    rows = []
+    if done.returncode == 0 and table.exists():
+        rows = [line for line in table.read_text().splitlines() if line.startswith("| ") and not line.startswith("| Row ")]
     if not rows:
-        raise SystemExit(f"crossings: {' '.join(command)} judged no row")
-    return rows, " ".join(command)
+        # A crossing where the bench can't run is a finding, so it goes in the table and fails the command
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        print(f"crossings: {' '.join(command)} failed\n" + "\n".join(tail), file=sys.stderr)
+        return [f"| run failed | | | | {corner} | | | {' / '.join(tail).replace('|', '/')} |"], " ".join(command), False
+    return rows, " ".join(command), True
 
 
 def main():
@@ -58,13 +61,16 @@ def main():
         "|---|---|",
     ]
     lines += [f"| {name} | {text} |" for name, text in CROSSINGS.items()]
+    failed = 0
     for block, bench, points in BENCHES:
         for corner in CROSSINGS:
-            rows, command = simulate(bench, corner, points)
+            rows, command, ran = simulate(bench, corner, points)
+            failed += not ran
             lines += ["", f"{block}, `{command}`", "", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
                       "|---|---|---|---|---|---|---|---|", *rows]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
