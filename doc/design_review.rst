@@ -6,7 +6,8 @@ cases through it (headroom, range, stability and start-up at the worst corner) a
 faults that they could show. A second read of the plan added SR-1. Three more cases came
 out of the first simulations of the whole regulator (RUN-1 to RUN-3). The review of the first
 circuit found LR-1 to LR-4, and the review of the change that answered them found CR-1 to CR-4;
-CR-5 came out of the first runs of that change. The table keeps each finding,
+CR-5 came out of the first runs of that change, and RUN-4 out of the headroom report on the
+extracted core. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -141,12 +142,15 @@ stands in ``signoff/pending``.
      - Serious
      - The load-dependent tail gives the stage about 2.8 uA at 50 uA and 6.5 uA at 500 uA (typical). Undershoot is
        58.5 mV or less in schematic runs. Overshoot at 0 pF reaches about 73 mV at the fast
-       corner, because the overshoot mirror had to become regular Vt (CR-5). Not closed.
+       corner, because the overshoot mirror had to become regular Vt (CR-5). On the extracted
+       core, with the capacitor plates moved off the gate, undershoot is 71.9 mV (slow, 0 pF)
+       and overshoot 77.8 mV (fast, 0 pF). Not closed; the attempts are in
+       ``doc/failures/nr_fast.md``.
      - ``load_step`` at 0 and 100 pF, every corner, on the extracted core
    * - LR-4
      - OTA supply coupling -50.5 dB at the fast corner (row -55 dB).
      - Degrades margin
-     - Not mended in this round; the regulator's supply rejection stays above 80 dB.
+     - The OTA's Cc grew to 20 pF for LR-2, which brought the row to -56.9 dB (fast).
      - ``ota_supply`` (row ``ota_supply_coupling``)
    * - CR-1
      - A hold that only pulls vset to vss loses against the OTA's output device, which the first
@@ -182,3 +186,11 @@ stands in ``signoff/pending``.
      - The overshoot mirror is regular Vt.
      - ``loop_fast`` and ``quiescent`` at the fast corner
 
+   * - RUN-4
+     - Slow corner, 0 C, 1.14 V, 500 uA. The nulling diode's sink carries 3.9 uA from the 1/128
+       copy and needs 0.17 V, but nz sits 0.14 V above vss, so the sink is in triode by 31 mV
+       and the nulling resistance at 500 uA comes out higher than sized.
+     - Degrades margin
+     - A wider sink, diode and nulling device gave 67 mV of headroom but cost 3 to 4 degrees of
+       fast-loop margin, so it was not kept. Not closed.
+     - ``headroom`` (row ``slow_corner_headroom``)

@@ -31,7 +31,8 @@ removes the fast stage's offset, so the fast stage only needs speed and moderate
 
 Each leaf is one hand-written SPICE subcircuit in `ip/`, except the divider, which
 `tools/gen_divider.py` writes (the generated file says so in its first line). The top level
-`ip/north_rail.spice` wires the leaves with estimated wire loads and ties vsense to vout. It also
+`ip/north_rail.spice` wires the leaves, with estimated wire loads on the nets that reach the
+schematic bias and divider, and ties vsense to vout. It also
 has a core subcircuit with both loop-break points brought out, which the loop benches use.
 
 The pass device, the fast stage and the OTA are drawn by `layout/core.py` (gdstk), and every

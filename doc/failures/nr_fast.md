@@ -128,6 +128,62 @@ regular Vt. That cost overshoot at 0 pF (80 mV at the fast corner), and a detect
 
 With the three core cells simulated from Magic's extraction, the undershoot at 0 pF reached
 73.9 mV at the slow corner (66.7 to 69.7 mV elsewhere), against 58.5 mV at most on the
-schematic of the same stage. The drawn gate and vout wiring adds about 15 mV, which is the
-margin the review of the first circuit asked for and did not get. The row stands open; a
-larger load-dependent tail at 50 uA, or a faster undershoot mirror, is where we would look next.
+schematic of the same stage. The row stands open. These attempts were run on the extracted core
+at the slow corner with 0 pF (`signoff sim signoff/north_rail.toml load_step`, ngspice's default
+time-step control):
+
+| Attempt | Undershoot | Overshoot, fast, 0 pF |
+|---|---|---|
+| as drawn, with the estimated wire loads on every net | 73.9 mV | 78.8 mV |
+| wire loads only on the nets of the schematic blocks | 72.1 mV | 78.2 mV |
+| and the bottom plates of Cm and both detector capacitors moved off the gate and the detector nodes | 71.9 mV | 77.8 mV |
+| and a nulling diode of W 8 with a nulling device of W 56 (see the headroom below) | 72.7 mV | not run |
+
+The last two rows of the table are in the netlist except the wider nulling devices. A run of the
+same deck with a 0.5 ns step limit gave 70.8 mV, so the default step overstates the dip by about
+1 mV and the row is missed either way.
+
+The first dip at 0 pF lasts about 10 ns. Runs without the kit's ngspice settings (no
+`ngbehavior=hsa`) gave 62 to 64 mV for the same deck and pointed at the extracted capacitance on
+the gate. With the settings that signoff uses, moving 51 fF of plate capacitance off the gate
+changed the figure by 0.2 mV. Those runs are not evidence for either limit.
+
+## Overshoot at 0 pF, fast corner
+
+The overshoot peaks at the end of the 100 ns edge, when the gate has just reached its final level.
+The pull-up through the sense side falls with the load-dependent tail, and the overshoot path's
+detector only clears its dead zone about 50 ns into the edge, so its mirror carries little before
+the peak. Two changes were run on the extracted core (fast, 0 pF) and did not help:
+
+| Attempt | Overshoot |
+|---|---|
+| as drawn | 77.8 mV |
+| overshoot mirror of 72 units in place of 48 | 74.0 mV (no change against 73.9 mV in the same settings) |
+| detector resistor of 56 kOhm in place of 28 kOhm | 78.4 mV (worse by 4.5 mV in the same settings) |
+
+Both rows of this table after the first were run without the kit's ngspice settings, so only
+the difference between them counts.
+
+Three more changes were run with the kit's settings on the extracted core at 0 pF. None of them
+is in the netlist.
+
+| Attempt | Undershoot, slow | Undershoot, fast | Overshoot, fast |
+|---|---|---|---|
+| as drawn | 71.9 mV | 67.5 mV | 77.8 mV |
+| undershoot mirror of 24 units in place of 16 | 72.1 mV | not run | not run |
+| undershoot detector capacitor of 1.25 pF in place of 0.8 pF | 71.9 mV | not run | not run |
+| 3.2 pF MIM from vout to vss inside the fast stage | 71.5 mV | 73.4 mV | 75.2 mV |
+| 7.2 pF MIM from vout to vss | not run | 76.2 mV | 72.2 mV |
+
+At the slow corner the first dip comes 11 ns into the edge, before the undershoot mirror conducts,
+so the mirror and its detector do not reach it. Capacitance on vout trades undershoot for
+overshoot at 0 pF. A pull-up that does not fall with the tail, and a first-dip path that does
+not wait for the detector, are where we would look next.
+
+## Nulling sink in triode at the slow corner
+
+The headroom report at ss, 0 C, 1.14 V and 500 uA finds the nulling diode's sink (`xnull_sink`)
+in triode by 31 mV. At 500 uA it carries 3.9 uA from the 1/128 copy, which needs 0.17 V across
+a W 2, L 2 device, and nz sits only 0.14 V above vss. A sink and diode of W 8 with a nulling device of
+W 56 gave 67 mV of margin, but took the fast loop's no-load margin from 44.7 to 41.1 degrees and
+the worst locked margin from 57.5 to 54.6 degrees, so it was not kept. The row stands open.
