@@ -134,7 +134,8 @@ stands in ``signoff/pending``.
      - The fast stage's tail takes a limited 1/64 copy of the pass current, the nulling
        resistance is an lvt device in triode biased from an unlimited 1/128 copy, the minimum
        load is 16 uA and the OTA's Cc 20 pF. Schematic runs give 46.6 degrees or more at every
-       point and corner.
+       point and corner, and the extracted core 45.1 degrees at worst (fast, 100 pF). The fast,
+       70 C, 1.15 V crossing gives 43.9 degrees and is open.
      - ``loop_fast`` at iload 0 (row ``fast_loop_phase_margin_no_load``) and every locked point
    * - LR-3
      - Load step: overshoot 72.9 mV at slow, 0 pF; undershoot 68.7 mV at slow, 100 pF.

@@ -74,8 +74,8 @@ alike in every run.
 
 ## Results
 
-Figures below come from one `signoff run signoff/north_rail.toml` on this design, run on
-2026-12-24 after `make layout`. The pass device, the fast stage and the OTA are simulated from
+Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
+of this design, run on 2026-12-24 after `make layout`. The pass device, the fast stage and the OTA are simulated from
 Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
 So every row below mixes extracted and schematic blocks, which the Netlist column calls
 "extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
@@ -87,16 +87,16 @@ their reasons.
 | Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.030 mV (fast) | extracted core | met |
 | Output error after trim, 20 mismatch samples (at most 5 mV) | 1.94 mV (fast) | extracted core | met |
 | Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -6.5 to 7.3 mV | extracted core | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 73.9 mV (slow, 0 pF) | extracted core | missed, pending |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 78.8 mV (fast, 0 pF) | extracted core | missed, pending |
-| Settling to 2 mV after either edge (at most 10 us) | 2.84 us (slow, 100 pF) | extracted core | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.5 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 71.9 mV (slow, 0 pF) | extracted core | missed, pending |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 77.8 mV (fast, 0 pF) | extracted core | missed, pending |
+| Settling to 2 mV after either edge (at most 10 us) | 2.82 us (slow, 100 pF) | extracted core | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.7 deg (fast, 50 uA, 100 pF) | extracted core | met |
 | Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 76.3 deg (fast, 50 uA, 100 pF) | extracted core | met |
 | Dropout at 500 uA, slow corner (at most 200 mV) | 43.1 mV | extracted core | met |
 | Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.0 dB (slow, 1.25 V) | extracted core | met |
 | Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.0 uA | extracted core | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.068 V (typical, 100 pF, code 31) | extracted core | missed, pending |
+| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.085 V (typical, 100 pF, code 31) | extracted core | missed, pending |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
 | Model against transistors over the trim codes (at most 1.5 mV) | | | not built, pending |
@@ -105,12 +105,12 @@ The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 44.7 deg (fast, 100 pF) | extracted core | missed, pending |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 45.1 deg (fast, 100 pF) | extracted core | met |
 | Slow-loop phase margin with no external load (at least 45 deg) | 72.5 deg (fast, 100 pF) | extracted core | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.321 V (fast, 0 pF, code 31) | extracted core | missed, pending |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000013 mV | extracted core | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.320 V (fast, 0 pF, code 31) | extracted core | missed, pending |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000012 mV | extracted core | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.150 V | extracted nr_pass | met |
-| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | -54.6 mV | extracted core | missed, pending |
+| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | -30.9 mV | extracted core | missed, pending |
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
@@ -118,7 +118,12 @@ The project's own rows from the design review:
 `signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
 Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
 gate floor 0.150 V, fast-stage DC gain 35.2 dB at worst against 34 dB, OTA open-loop gain
-86.6 dB at worst against 70 dB).
+90.4 dB at worst against 70 dB), from the same CI run.
+
+The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
+CI, with `make crossings`; `doc/crossings.md` holds the tables. Two rows miss there (OTA supply
+coupling and the fast loop's no-load margin, both at the fast, hot, 1.15 V crossing) and stand in
+`signoff/pending`.
 
 ## Using it
 

@@ -112,7 +112,9 @@ limited copy of the pass current, and the nulling resistance is an lvt device in
 gate sits one diode drop below vout, the diode fed with 1/128 of the pass current. The minimum
 load is 16 uA and the OTA's Cc 20 pF. On the schematic this gives 47 degrees or more at every
 point of the three corners. On the extracted core the worst point, no load with 100 pF at the
-fast corner, falls to 44.7 degrees, and that row stays open.
+fast corner, fell to 44.7 degrees, and came back to 45.1 degrees once the wire loads on the drawn
+nets were dropped and Cm's bottom plate moved off the gate. At the fast, 70 C, 1.15 V crossing
+with low resistors and capacitors it is 43.9 degrees, which stays open.
 
 The first real version took the nulling diode's current from the same limited copy as the tail.
 Its resistance then fell only 2.3 times from no load to 500 uA, and the loop crossed at 10 to 40

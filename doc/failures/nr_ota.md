@@ -69,3 +69,11 @@ at the fast corner left vset near 1 V during the hold, because the first stage, 
 low, drives the output device fully on. A switch 20 times wider held vset at 63 mV, but vset
 jumped to 1.1 V within 0.12 us of release. The hold now also turns the output device off
 (XMH, gate on run), so that vset rests on the switch and the first stage does not integrate.
+
+## Supply coupling at the fast, hot, low-supply crossing
+
+The crossing runs (`doc/crossings.md`) give -47.4 dB of vset over vdd at 1 kHz for ff, 70 C,
+1.15 V with low resistors and capacitors, against -55 dB. The three locked corners give -56.9 dB
+at worst and the other crossings -58.7 dB or better. The cause has not been analysed yet. The
+low supply with fast devices leaves the least Vds on the cascoded load, which is the first place
+we would look. The case is listed in `signoff/pending`.
