@@ -178,7 +178,8 @@ stands in ``signoff/pending``.
      - The limiter holds the tail replica's drain near vdd, so it copies 0.27 (fast) to 0.70
        (slow) of a 1/64 share of the pass current.
      - Degrades margin
-     - Kept. The load step and the loop benches run with the real replica at every corner.
+     - Kept. The load step and the loop benches run with the real replica at every corner, and
+       the headroom report leaves the replica out, since it sits in triode by design.
      - ``load_step``, ``loop_fast``
    * - CR-5
      - Fast corner, no load. The lvt overshoot mirror leaks 2 to 3 uA into the gate at rest,
