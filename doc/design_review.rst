@@ -7,7 +7,8 @@ faults that they could show. A second read of the plan added SR-1. Three more ca
 out of the first simulations of the whole regulator (RUN-1 to RUN-3). The review of the first
 circuit found LR-1 to LR-4, and the review of the change that answered them found CR-1 to CR-4;
 CR-5 came out of the first runs of that change, and RUN-4 out of the headroom report on the
-extracted core. The table keeps each finding,
+extracted core. A proposed pair of clamps against the windup of LR-1 was reviewed before it was
+built (CR2-1 to CR2-5), and the runs that followed found RUN-5 and RUN-6. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -122,10 +123,14 @@ stands in ``signoff/pending``.
        OTA drives vset towards vdd, and vout follows it when the cell returns: 1.214 V at
        start-up (fast, 100 pF, code 31), 1.13 to 1.36 V after a dip to 0.9 V.
      - Serious
-     - The hold now also switches the OTA's output device off and parks vset at vref. Start-up
-       peaks at 1.065 V at worst (typical, 100 pF, code 31) and 1.012 V at the fast corner. An
-       under-voltage comparator that re-armed the hold was tried and removed, because it broke
-       the operating point (``doc/failures/nr_bias.md``). Not closed.
+     - The hold now also switches the OTA's output device off and parks vset at vref. The
+       start-up peak is closed by RUN-6, and vout now rises without overshoot at every corner.
+       The restart peaks at 1.126 to 1.320 V on the extracted core. Attempts that did not close
+       it, none of them in the netlist: an under-voltage comparator that re-armed the hold (it
+       broke the operating point), the two clamps of CR2 as proposed (1.129 V at the fast corner),
+       a limit on the OTA's output current with a gain stage (1.149 V), a clamp of the pass gate
+       against fb (1.135 V), and that clamp with a freeze of the OTA (1.206 to 1.258 V). Not
+       closed for the restart.
      - ``startup`` (row ``startup_peak``), ``restart`` (row ``restart_peak``)
    * - LR-2
      - No load, 100 pF: fast-loop margin 13.8 degrees (typical). A fixed nulling resistor can't
@@ -196,3 +201,61 @@ stands in ``signoff/pending``.
      - A wider sink, diode and nulling device gave 67 mV of headroom but cost 3 to 4 degrees of
        fast-loop margin, so it was not kept. Not closed.
      - ``headroom`` (row ``slow_corner_headroom``)
+   * - CR2-1
+     - Fast corner, code 31, 0 pF, dip to 1.1 V. A gate clamp that trips at n Ut ln 4 above vset
+       (about 57 mV at 70 C) gives nothing below about 1.062 V, and its 48-unit mirror at L 0.5
+       needs 0.5 to 1 us to turn on. vout peaked at 1.082 V and the load-release overshoot stayed
+       at 72.4 mV.
+     - Serious
+     - The clamp was rebuilt against fb and vref, so that it follows the trim code, with a PMOS
+       switch in place of the mirror. It brought the restart to 1.135 V but left the overshoot at
+       77.9 mV, because its trip node needs about 200 ns. Not kept.
+     - ``restart`` (row ``restart_peak``), ``load_step``
+   * - CR2-2
+     - Fast corner, deep dip. A limit on the OTA's output current does not bound vset. On the
+       return vset rose from 0.89 to 1.10 V within 1 us with the output device inside the limit,
+       because Cc's return can sink only the tail current, and vout followed to 1.129 V.
+     - Serious
+     - Accepted. The limit was not built. Bounding vset against vout, or a re-armed hold that
+       keeps the operating point solvable, are the fixes the review expects. Not closed.
+     - ``restart`` (row ``restart_peak``)
+   * - CR2-3
+     - A threshold set by one lvt unit against the pref diode has a sigma near 16 mV at 70 C, so a
+       clamp 29 mV above the rest offset would be on at rest in about 2 of 60 trim samples.
+     - Degrades margin
+     - The built clamp compared fb with vref through a pair of W 8 L 2 lvt devices and a 0.3 to
+       0.25 current ratio. It was not kept, so the case does not arise.
+     - ``trim`` over its mismatch samples, had the clamp been kept
+   * - CR2-4
+     - Typical, 100 pF, code 31. The gate clamp acts during start-up while vset swings between
+       0.35 and 1.27 V from 20.6 to 37 us.
+     - Minor
+     - The swing is RUN-6.
+     - ``startup`` (row ``startup_peak``)
+   * - CR2-5
+     - Slow corner. A pfet_01v8 diode at the clamp's mirror needs about 0.8 V, so the vout-side
+       device of the comparator has no Vds left at 1.15 V.
+     - Minor
+     - The rebuilt clamp used lvt devices and no diode. Not kept.
+     - ``restart`` at the slow corner
+   * - RUN-5
+     - Restart, fast corner, 0 pF, code 31, with vset held by an ideal source for diagnosis. In
+       the dip the fast stage pulls the pass gate down to 0.37 V. On the 2 us return vout follows
+       vdd until the stage has lifted the gate again with a few uA, and peaks at 1.174 V. The
+       undershoot mirror also turns on during the return (its gate at 0.54 V), because its
+       detector's bias follows vdd about 0.22 us later than its source.
+     - Serious
+     - None yet. A lockout of the undershoot path on a rising supply did not act in its run,
+       because the falling edge had left its sense node below ground, so the mirror's share of
+       the peak is not measured. Not closed.
+     - ``restart`` (row ``restart_peak``)
+   * - RUN-6
+     - Start-up, typical, 100 pF, code 31. The hold releases at 0.71 V of supply before the OTA
+       can drive vset, and vset starts from vss. Once vout passes about 0.6 V the slow loop swings
+       between 0.45 and 1.27 V for 14 us, because Cc's return floats in the large swing and leaves
+       vset with a few hundred fF. vout peaks at 1.085 V.
+     - Serious
+     - XCL, 1 pF from vset to vss in nr_ota, with the fast stage's nulling device cut from W 28
+       to W 24 to win back the fast loop's no-load margin. vout rises without overshoot at every
+       corner. 5 pF also worked but left the fast loop 42.2 degrees.
+     - ``startup`` (row ``startup_peak``), ``loop_fast``

@@ -402,7 +402,7 @@ def draw_fast():
     pmos = [
         ("pfet_01v8_lvt", islands_of(loads, 2000, 1000), ["sense_load", "set_load", "gate", "fold"],
          ["vdd", "gate", "fold", "sense_load", "set_load"]),
-        ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(7000, 1000, null),
+        ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(6000, 1000, null),
                            chain(4000, 1000, [("nz", ["nz", "vout"])])],
          ["pref", "kick_dn", "nz"],
          ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz"]),
@@ -424,6 +424,7 @@ def draw_ota():
     mim(d, 1000, 4000, side, side, "vset", "cas2")
     mim(d, 1000, side + 8500, side, side, "cas1", "vss")
     mim(d, 1000, 2 * side + 13000, 2590, 2590, "mirror", "vss")
+    mim(d, 1000, 2 * side + 24100, 22360, 22360, "vset", "vss")
 
     # NMOS: unit mirrors of nbias with the tail diode, input pair, input cascodes
     mirrors = [("vset", ["vset", "vset"]), ("nbias", ["vset", "vss"]), ("nbias", ["vss", "tail"]),

@@ -125,6 +125,13 @@ CI, with `make crossings`; `doc/crossings.md` holds the tables. Two rows miss th
 coupling and the fast loop's no-load margin, both at the fast, hot, 1.15 V crossing) and stand in
 `signoff/pending`.
 
+Four rows are missed on the extracted core and stand in `signoff/pending`: undershoot,
+overshoot, the restart peak and the slow-corner headroom. Each has three or more attempts
+recorded in `doc/failures/` and in the design review, and none of those attempts is in the
+netlist. The restart peak comes from the slow loop winding up while the cell is low, and from the
+pass gate, which the fast stage has pulled down in the dip and must lift again as the cell
+returns (RUN-5).
+
 ## Using it
 
 | Command | What it does |
@@ -148,5 +155,5 @@ fault) therefore do not apply.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan and the cases found in the first simulations.
+- `doc/design_review.rst`: the reviews of the plan and of later changes, and the cases found in simulation.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.

@@ -57,3 +57,15 @@ return NaN at the slow corner with the supply at zero; L 8 did not.
 We removed the comparator. What stayed from that work is the hold's action inside the OTA (its
 output device is switched off while the regulator is held) and vset waiting at vref rather
 than at vss. The restart after a dip of the cell is still open, see the pending list.
+
+## A clamp on the output instead of a re-armed hold
+
+Since a re-armed hold broke the operating point, we tried to bound the output directly. A
+comparator beside the bias compared fb with vref and lifted the pass gate once fb stood about
+15 mV above vref (about 25 mV at vout), so the bound followed the trim code. On the extracted core,
+at the fast corner with 0 pF and code 31, the restart peak fell from 1.320 V to 1.135 V. The start-up
+peak at typical, 100 pF, code 31 fell from 1.085 V to 1.058 V with a lift of about 22 uA, and rose to
+1.089 V with one four times stronger, which made the start-up ringing of the slow loop worse. The
+restart was held up by the undershoot path of the fast stage and the start-up by the ringing of
+the slow loop (see the notes of those blocks), neither of which the clamp can reach. It is not in
+the netlist.

@@ -182,10 +182,56 @@ so the mirror and its detector do not reach it. Capacitance on vout trades under
 overshoot at 0 pF. A pull-up that does not fall with the tail, and a first-dip path that does
 not wait for the detector, are where we would look next.
 
+A level clamp was tried next. A comparator outside the fast stage compared fb with vref and lifted
+the gate through an lvt PMOS (W 8, L 1) once fb stood about 15 mV above vref, which is about 25 mV
+at vout. On the extracted core at the fast corner with 0 pF the overshoot was 77.9 mV, no better.
+The comparator's trip node has to fall about 0.4 V on at most 0.2 uA of excess current before
+the PMOS conducts, which takes about 200 ns, and the overshoot peaks 100 ns into the edge. The
+undershoot at the slow corner, 0 pF, rose to 72.4 mV with the extra gate capacitance. The clamp is
+not in the netlist. The restart notes below say what it did there.
+
 ## Nulling sink in triode at the slow corner
 
 The headroom report at ss, 0 C, 1.14 V and 500 uA finds the nulling diode's sink (`xnull_sink`)
 in triode by 31 mV. At 500 uA it carries 3.9 uA from the 1/128 copy, which needs 0.17 V across
 a W 2, L 2 device, and nz sits only 0.14 V above vss. A sink and diode of W 8 with a nulling device of
 W 56 gave 67 mV of margin, but took the fast loop's no-load margin from 44.7 to 41.1 degrees and
-the worst locked margin from 57.5 to 54.6 degrees, so it was not kept. The row stands open.
+the worst locked margin from 57.5 to 54.6 degrees, so it was not kept.
+
+Widening only the sink and its diode (`xtrack`) keeps the nulling devices as they are. These
+runs edited the two devices in the extracted netlist of the headroom bench at the slow corner
+and ran the headroom report alone:
+
+| Sink and diode | Sink current | nz | Margin |
+|---|---|---|---|
+| W 2, L 2 (as drawn) | 3.9 uA | 0.14 V | -30.9 mV |
+| W 8, L 2 | 5.5 uA | 0.12 V | 17.9 mV |
+| W 32, L 2 | 6.1 uA | 0.11 V | 44.0 mV |
+| W 64, L 2 | 6.3 uA | 0.10 V | 50.4 mV |
+| W 32, L 1 | 6.1 uA | 0.11 V | 52.7 mV |
+
+Once the sink leaves triode it carries the replica's whole current, which is larger than 1/128
+of the pass current because the replica sees 0.6 V across it against the pass device's 0.19 V.
+More current through the nulling diode pulls nz down and lowers the nulling resistance at 500 uA,
+so the margin grows more slowly than the sink's Vdsat falls. The last row meets the row, but it
+puts about 0.55 pF on the track node and changes the resistance at 500 uA, and the loop and
+load-step benches were not run with it. The fast loop's no-load margin is only 45.1 degrees, so
+it was not kept untested. The row stands open.
+
+## The pass gate lags a returning supply
+
+The restart bench returns the cell from 0.9 V to 1.5 V in 2 us. In the dip the stage pulls the
+pass gate down to 0.37 V, and on the return vout follows vdd until the stage has lifted the gate
+again with a few uA. At the fast corner with 0 pF, code 31, and vset held by an ideal source for
+diagnosis, vout still peaked at 1.174 V.
+
+The undershoot path joins in. Its detector is a PMOS with its source on vdd and its gate coupled
+to vout, biased from pref through about 0.28 MOhm. pref follows vdd at once, but the gate follows
+it only through the resistor, about 0.22 us later, so a supply rising at 0.3 V/us looks to the
+detector like vout falling by about 66 mV. During the return the undershoot mirror's gate sat at
+0.54 V. With the level clamp of the overshoot notes in the regulator the clamp delivered 22 uA and
+the pass gate only rose with vdd, and a clamp four times wider changed the restart peak by 2 mV
+(1.135 V and 1.133 V). A lockout meant to measure the mirror's share (a capacitor from vdd into an
+NMOS diode, mirrored onto the mirror's gate) did not act, because the falling edge of the dip had
+left its sense node below ground, so that share is not measured. This is open, with the restart
+row.

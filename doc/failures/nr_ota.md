@@ -77,3 +77,57 @@ The crossing runs (`doc/crossings.md`) give -47.4 dB of vset over vdd at 1 kHz f
 at worst and the other crossings -58.7 dB or better. The cause has not been analysed yet. The
 low supply with fast devices leaves the least Vds on the cascoded load, which is the first place
 we would look. The case is listed in `signoff/pending`.
+
+## first winds down while the cell is low
+
+In the restart bench at the fast corner (0 pF, code 31) the cell sits at 0.9 V for 20 us. vset is
+pinned near vdd there, so Cc carries no current, and the first stage's 1 uA discharges first from
+its rest level of vdd - 0.25 V to 0.18 V. When the cell returns at 0.3 V/us, the output device is
+fully on and vset rises with vdd to 1.17 V. vout, whose pass gate lags as well, peaks at 1.32 V.
+Holding first within 50 mV of the level at which XM6 carries a few times its rest current (an ideal
+current into first, for diagnosis) left the return clean when it was combined with a clamp on the
+pass gate.
+
+A transistor version of that limit was reviewed and run by the review of the change (CR2-2 in the
+review table). A one-finger replica of XM6 compared the drive with 16 times a 0.21 uA sink and
+pushed the excess back into first. It held first as intended, but vset still rose from 0.89 V to
+1.10 V within 1 us of the return, with XM6 inside the limit. Cc returns to a cascode source that
+can sink only the tail current, so in a fast rise the cascode turns off, Cc stops loading vset, and
+a few uA move vset at 0.2 V/us or more. Limiting the output current therefore does not bound vset,
+and the limit is not in the netlist. A second version with a gain stage after the replica (an
+NMOS inverter driving a PMOS into first) was run as transistors inserted into the extracted
+netlist. At the fast corner its replica's sink carried about 0.4 uA rather than 0.21 uA, so XM6
+ran at 3 uA inside the limit and the restart still peaked at 1.149 V. XCL, which cured the
+start-up below, leaves the restart at 1.33 V, because there first winds down over 20 us.
+
+## The slow loop rang during start-up
+
+At typical with 100 pF and code 31 the hold releases at 0.71 V of supply, before the OTA's
+cascode bias works, so first stays near vdd, XM7 pulls vset to vss, and vout drifts near 0.4 V
+with the fast stage starved. vset then rises at the OTA's slew rate. Once vout passed about
+0.6 V, vset swung between 0.45 and 1.27 V from 21 to 35 us at about 1.5 MHz, and vout peaked at
+1.085 V.
+
+While fb is below vref the mirror side of the first stage carries nothing, so first has no
+pull-up. When Cc draws more than the tail current, the cascode XM2C turns off and Cc's return
+floats up with vset. vset is then left with a few hundred fF of its own, and the uA currents of
+XM6, XM7 and the input pair swing it by 0.5 V in 0.1 us. These runs on the extracted core at that
+point did not cure it:
+
+| Attempt | Start-up peak |
+|---|---|
+| none | 1.085 V |
+| a PMOS switch that parks vset at vref during the hold | 1.070 V |
+| a guard that held the OTA while vset stood about 100 mV above vout | 1.068 V, and the guard itself oscillated |
+| an NMOS from cas2 to the tail, mirrored into first, to pull first up once Cc's return rises | 1.066 V |
+| the gate clamp against fb of the bias notes | 1.058 V |
+
+XCL, a capacitor from vset to vss, gives vset capacitance of its own in that state. With 5 pF
+the ringing stopped after two cycles and the twelve start-up points peaked at 1.032 V at worst,
+but the fast loop lost margin (42.2 degrees at no load, 100 pF, fast) and the 0 pF overshoot grew
+by about 5 mV. vset is the fast stage's other input, and we have not analysed why stiffening it
+costs margin. 2 pF
+left 43.9 degrees. XCL is now 1 pF, and the nulling device of the fast stage went from 7 to 6 times
+its diode (W 24), which brings the fast loop's worst no-load margin to 46.5 degrees. vout now
+rises without overshoot at all twelve start-up points (at most 1.0134 V at code 31 and 0.956 V
+at code 16), in runs of the extracted netlist with those two devices edited.
