@@ -139,8 +139,8 @@ stands in ``signoff/pending``.
      - The fast stage's tail takes a limited 1/64 copy of the pass current, the nulling
        resistance is an lvt device in triode biased from an unlimited 1/128 copy, the minimum
        load is 16 uA and the OTA's Cc 20 pF. Schematic runs give 46.6 degrees or more at every
-       point and corner, and the extracted core 45.1 degrees at worst (fast, 100 pF). The fast,
-       70 C, 1.15 V crossing gives 43.9 degrees and is open.
+       point and corner. On the extracted core, after the change of RUN-6, the worst is 46.5
+       degrees (fast, 100 pF).
      - ``loop_fast`` at iload 0 (row ``fast_loop_phase_margin_no_load``) and every locked point
    * - LR-3
      - Load step: overshoot 72.9 mV at slow, 0 pF; undershoot 68.7 mV at slow, 100 pF.
@@ -149,9 +149,9 @@ stands in ``signoff/pending``.
      - The load-dependent tail gives the stage about 2.8 uA at 50 uA and 6.5 uA at 500 uA (typical). Undershoot is
        58.5 mV or less in schematic runs. Overshoot at 0 pF reaches about 73 mV at the fast
        corner, because the overshoot mirror had to become regular Vt (CR-5). On the extracted
-       core, with the capacitor plates moved off the gate, undershoot is 71.9 mV (slow, 0 pF)
-       and overshoot 77.8 mV (fast, 0 pF). Not closed; the attempts are in
-       ``doc/failures/nr_fast.md``.
+       core, with the capacitor plates moved off the gate, undershoot was 71.9 mV (slow, 0 pF)
+       and overshoot 77.8 mV (fast, 0 pF). The change of RUN-6 took them to 73.6 and 79.7 mV.
+       Not closed. The attempts are in ``doc/failures/nr_fast.md``.
      - ``load_step`` at 0 and 100 pF, every corner, on the extracted core
    * - LR-4
      - OTA supply coupling -50.5 dB at the fast corner (row -55 dB).
@@ -199,7 +199,8 @@ stands in ``signoff/pending``.
        and the nulling resistance at 500 uA comes out higher than sized.
      - Degrades margin
      - A wider sink, diode and nulling device gave 67 mV of headroom but cost 3 to 4 degrees of
-       fast-loop margin, so it was not kept. Not closed.
+       fast-loop margin. A wider sink and diode alone reached 52.7 mV at W 32, L 1 but left the
+       fast loop 40.8 degrees at no load. Neither was kept. Not closed.
      - ``headroom`` (row ``slow_corner_headroom``)
    * - CR2-1
      - Fast corner, code 31, 0 pF, dip to 1.1 V. A gate clamp that trips at n Ut ln 4 above vset

@@ -46,7 +46,7 @@ Magic, LVS in netgen, and one block bench each on the extracted netlist.
 |---|---|---|
 | nr_pass | pfet_01v8, L 0.15 um, 1.28 mm in eight instances | load + 10 uA |
 | nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, and capacitively coupled spike paths in both directions | about 8 uA at no load |
-| nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, output device switched off during the hold | 2.4 uA |
+| nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, 1 pF from vset to vss against start-up ringing, output device switched off during the hold | 2.4 uA |
 | nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref), 16 uA minimum load on vout | 18 uA with the sink |
 | nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
 
@@ -75,7 +75,7 @@ alike in every run.
 ## Results
 
 Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
-of this design, run on 2026-12-24 after `make layout`. The pass device, the fast stage and the OTA are simulated from
+of this design, run on 2026-12-25 after `make layout`. The pass device, the fast stage and the OTA are simulated from
 Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
 So every row below mixes extracted and schematic blocks, which the Netlist column calls
 "extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
@@ -85,18 +85,18 @@ their reasons.
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
 | Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.030 mV (fast) | extracted core | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.94 mV (fast) | extracted core | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -6.5 to 7.3 mV | extracted core | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 71.9 mV (slow, 0 pF) | extracted core | missed, pending |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 77.8 mV (fast, 0 pF) | extracted core | missed, pending |
-| Settling to 2 mV after either edge (at most 10 us) | 2.82 us (slow, 100 pF) | extracted core | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.7 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 76.3 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.98 mV (fast) | extracted core | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.5 to 5.2 mV | extracted core | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 73.6 mV (slow, 0 pF) | extracted core | missed, pending |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 79.7 mV (fast, 0 pF) | extracted core | missed, pending |
+| Settling to 2 mV after either edge (at most 10 us) | 2.81 us (slow, 100 pF) | extracted core | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.6 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 74.1 deg (fast, 50 uA, 100 pF) | extracted core | met |
 | Dropout at 500 uA, slow corner (at most 200 mV) | 43.1 mV | extracted core | met |
 | Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.0 dB (slow, 1.25 V) | extracted core | met |
 | Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.0 uA | extracted core | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.085 V (typical, 100 pF, code 31) | extracted core | missed, pending |
+| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.013 V (fast, 0 pF, code 31) | extracted core | met |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
 | Model against transistors over the trim codes (at most 1.5 mV) | | | not built, pending |
@@ -105,10 +105,10 @@ The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 45.1 deg (fast, 100 pF) | extracted core | met |
-| Slow-loop phase margin with no external load (at least 45 deg) | 72.5 deg (fast, 100 pF) | extracted core | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.320 V (fast, 0 pF, code 31) | extracted core | missed, pending |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000012 mV | extracted core | met |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 46.5 deg (fast, 100 pF) | extracted core | met |
+| Slow-loop phase margin with no external load (at least 45 deg) | 61.1 deg (slow, 100 pF) | extracted core | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.323 V (fast, 0 pF, code 31) | extracted core | missed, pending |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000011 mV | extracted core | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.150 V | extracted nr_pass | met |
 | Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | -30.9 mV | extracted core | missed, pending |
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
@@ -121,9 +121,9 @@ gate floor 0.150 V, fast-stage DC gain 35.2 dB at worst against 34 dB, OTA open-
 90.4 dB at worst against 70 dB), from the same CI run.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
-CI, with `make crossings`; `doc/crossings.md` holds the tables. Two rows miss there (OTA supply
-coupling and the fast loop's no-load margin, both at the fast, hot, 1.15 V crossing) and stand in
-`signoff/pending`.
+CI, with `make crossings` on 2026-12-25; `doc/crossings.md` holds the tables. One row misses there
+(OTA supply coupling, -47.4 dB at the fast, hot, 1.15 V crossing) and stands in `signoff/pending`.
+The fast loop's no-load margin is 45.0 degrees at that crossing, met with little to spare.
 
 Four rows are missed on the extracted core and stand in `signoff/pending`: undershoot,
 overshoot, the restart peak and the slow-corner headroom. Each has three or more attempts

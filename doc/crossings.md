@@ -6,7 +6,7 @@ of that run. The drawn cells are simulated from their extraction, the bias and d
 their schematics, and where a run includes them signoff's status reads 'on the schematic'.
 The start-up runs use code 31, the highest output, so their row for the final output at
 mid-code does not apply to them: code 31 settles near 1.013 V.
-The runs below were made on 2026-12-24.
+The runs below were made on 2026-12-25.
 
 | Crossing | Process, temperature, supply, passives |
 |---|---|
@@ -43,25 +43,25 @@ nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -71.21 | dB | slow_cold_top | -71.21 | -71.21 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -71.048 | dB | slow_cold_top | -71.048 | -71.048 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -47.443 | dB | fast_hot_bottom | -47.443 | -47.443 | missed |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -47.447 | dB | fast_hot_bottom | -47.447 | -47.447 | missed |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -61.923 | dB | slow_passives_low | -61.923 | -61.923 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -61.99 | dB | slow_passives_low | -61.99 | -61.99 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -58.742 | dB | fast_passives_high | -58.742 | -58.742 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -58.737 | dB | fast_passives_high | -58.737 | -58.737 | met |
 
 nr_divider, `signoff sim bench/crossings.toml divider_tree --corner slow_cold_top`
 
@@ -99,36 +99,36 @@ nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_cold_top --at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 63.248 | deg | slow_cold_top cload=100p iload=0.0 | 63.248 | 63.248 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 63.248 | deg | slow_cold_top cload=100p iload=0.0 | 63.248 | 63.248 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 64.624 | deg | slow_cold_top cload=100p iload=0.0 | 64.624 | 64.624 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 64.624 | deg | slow_cold_top cload=100p iload=0.0 | 64.624 | 64.624 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_hot_bottom --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 43.879 | deg | fast_hot_bottom cload=100p iload=0.0 | 43.879 | 43.879 | missed on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 43.879 | deg | fast_hot_bottom cload=100p iload=0.0 | 43.879 | 43.879 | missed on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 45.045 | deg | fast_hot_bottom cload=100p iload=0.0 | 45.045 | 45.045 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 45.045 | deg | fast_hot_bottom cload=100p iload=0.0 | 45.045 | 45.045 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_passives_low --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 55.844 | deg | slow_passives_low cload=100p iload=0.0 | 55.844 | 55.844 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 55.844 | deg | slow_passives_low cload=100p iload=0.0 | 55.844 | 55.844 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 56.849 | deg | slow_passives_low cload=100p iload=0.0 | 56.849 | 56.849 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 56.849 | deg | slow_passives_low cload=100p iload=0.0 | 56.849 | 56.849 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_passives_high --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 51.156 | deg | fast_passives_high cload=100p iload=0.0 | 51.156 | 51.156 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 51.156 | deg | fast_passives_high cload=100p iload=0.0 | 51.156 | 51.156 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 52.755 | deg | fast_passives_high cload=100p iload=0.0 | 52.755 | 52.755 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 52.755 | deg | fast_passives_high cload=100p iload=0.0 | 52.755 | 52.755 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0095885 | mV | slow_cold_top | 0.0095885 | 0.0095885 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0095885 | mV | slow_cold_top | 0.0095885 | 0.0095885 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0095884 | mV | slow_cold_top | 0.0095884 | 0.0095884 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0095884 | mV | slow_cold_top | 0.0095884 | 0.0095884 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_hot_bottom`
 
@@ -155,7 +155,7 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0893 | V | slow_cold_top cload=100p code=31.0 | 1.0893 | 1.0893 | missed on the schematic |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | met on the schematic |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 47.273 | mV | slow_cold_top cload=100p code=31.0 | 47.273 | 47.273 | met on the schematic |
 
@@ -171,7 +171,7 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0167 | V | slow_passives_low cload=100p code=31.0 | 1.0167 | 1.0167 | met on the schematic |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0255 | V | slow_passives_low cload=100p code=31.0 | 1.0255 | 1.0255 | met on the schematic |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_passives_low cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 45.112 | mV | slow_passives_low cload=100p code=31.0 | 45.112 | 45.112 | met on the schematic |
 

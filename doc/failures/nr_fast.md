@@ -113,8 +113,9 @@ gate sits one diode drop below vout, the diode fed with 1/128 of the pass curren
 load is 16 uA and the OTA's Cc 20 pF. On the schematic this gives 47 degrees or more at every
 point of the three corners. On the extracted core the worst point, no load with 100 pF at the
 fast corner, fell to 44.7 degrees, and came back to 45.1 degrees once the wire loads on the drawn
-nets were dropped and Cm's bottom plate moved off the gate. At the fast, 70 C, 1.15 V crossing
-with low resistors and capacitors it is 43.9 degrees, which stays open.
+nets were dropped and Cm's bottom plate moved off the gate. With the 1 pF on vset and the nulling
+device at W 24 (the start-up change in the OTA notes) it is 46.5 degrees in the clean-clone CI run
+of 2026-12-25.
 
 The first real version took the nulling diode's current from the same limited copy as the tail.
 Its resistance then fell only 2.3 times from no load to 500 uA, and the loop crossed at 10 to 40
@@ -190,6 +191,12 @@ the PMOS conducts, which takes about 200 ns, and the overshoot peaks 100 ns into
 undershoot at the slow corner, 0 pF, rose to 72.4 mV with the extra gate capacitance. The clamp is
 not in the netlist. The restart notes below say what it did there.
 
+The start-up fix of the slow loop (1 pF on vset, see the OTA notes) and the nulling device that
+went with it (W 24 in place of W 28) cost about 2 mV in both directions. In the clean-clone CI run
+of 2026-12-25 the undershoot is 73.6 mV at the slow corner and the overshoot 79.7 mV at the fast
+corner, both at 0 pF, and four more points sit between 69.6 and 70.4 mV. We kept the change,
+because it closes the start-up row at every corner and these two rows were already open.
+
 ## Nulling sink in triode at the slow corner
 
 The headroom report at ss, 0 C, 1.14 V and 500 uA finds the nulling diode's sink (`xnull_sink`)
@@ -214,9 +221,9 @@ Once the sink leaves triode it carries the replica's whole current, which is lar
 of the pass current because the replica sees 0.6 V across it against the pass device's 0.19 V.
 More current through the nulling diode pulls nz down and lowers the nulling resistance at 500 uA,
 so the margin grows more slowly than the sink's Vdsat falls. The last row meets the row, but it
-puts about 0.55 pF on the track node and changes the resistance at 500 uA, and the loop and
-load-step benches were not run with it. The fast loop's no-load margin is only 45.1 degrees, so
-it was not kept untested. The row stands open.
+puts about 0.55 pF on the track node and changes the resistance at 500 uA. The loop bench at no
+load and 100 pF (fast) then gave 40.8 degrees against 45.1, and W 8, L 0.25 and W 16, L 0.5 gave
+42.7 and 41.4 degrees, so none was kept. The row stands open.
 
 ## The pass gate lags a returning supply
 
