@@ -62,10 +62,13 @@ than at vss. The restart after a dip of the cell is still open, see the pending 
 
 Since a re-armed hold broke the operating point, we tried to bound the output directly. A
 comparator beside the bias compared fb with vref and lifted the pass gate once fb stood about
-15 mV above vref (about 25 mV at vout), so the bound followed the trim code. On the extracted core,
-at the fast corner with 0 pF and code 31, the restart peak fell from 1.320 V to 1.135 V. The start-up
-peak at typical, 100 pF, code 31 fell from 1.085 V to 1.058 V with a lift of about 22 uA, and rose to
-1.089 V with one four times stronger, which made the start-up ringing of the slow loop worse. The
-restart was held up by the undershoot path of the fast stage and the start-up by the ringing of
-the slow loop (see the notes of those blocks), neither of which the clamp can reach. It is not in
-the netlist.
+15 mV above vref (about 25 mV at vout), so the bound followed the trim code. On the extracted
+core, at the fast corner with 0 pF and code 31, the restart peak fell from 1.320 V to 1.135 V, and
+the typical and slow 0 pF points that were run gave 1.070 to 1.112 V. A lift four times stronger
+gave 1.133 V. With the OTA also held while the clamp was tripped, the peak rose to 1.258 V, because
+the comparator tripped about 0.5 us late on the rising supply. With a buffered comparator and a
+lower threshold it was 1.206 V, and the clamp chattered on the return from the 1.1 V dip. During
+the return vset had already followed vdd, so the fast stage pulled the gate down against the
+lift. The start-up peak at typical, 100 pF, code 31 fell from 1.085 V to 1.058 V with the first
+clamp. The clamp is not in the netlist. The start-up was later closed in the OTA (see its notes),
+and the restart stays open.

@@ -130,4 +130,5 @@ costs margin. 2 pF
 left 43.9 degrees. XCL is now 1 pF, and the nulling device of the fast stage went from 7 to 6 times
 its diode (W 24), which brings the fast loop's worst no-load margin to 46.5 degrees. vout now
 rises without overshoot at all twelve start-up points (at most 1.0134 V at code 31 and 0.956 V
-at code 16), in runs of the extracted netlist with those two devices edited.
+at code 16). Those figures come from runs of the extracted netlist with the two devices edited,
+and the clean-clone CI run of 2026-12-25 on the drawn change gives 1.0134 V and 46.5 degrees.
