@@ -125,7 +125,8 @@ stands in ``signoff/pending``.
      - Serious
      - The hold now also switches the OTA's output device off and parks vset at vref. The
        start-up peak is closed by RUN-6, and vout now rises without overshoot at every corner.
-       The restart peaks at 1.126 to 1.320 V on the extracted core. Attempts that did not close
+       The restart peaks at 1.126 to 1.323 V on the extracted core (clean-clone CI run of
+       2026-12-25). Attempts that did not close
        it, none of them in the netlist: an under-voltage comparator that re-armed the hold (it
        broke the operating point), the two clamps of CR2 as proposed (1.129 V at the fast corner),
        a limit on the OTA's output current with a gain stage (1.149 V), a clamp of the pass gate
@@ -224,8 +225,8 @@ stands in ``signoff/pending``.
      - A threshold set by one lvt unit against the pref diode has a sigma near 16 mV at 70 C, so a
        clamp 29 mV above the rest offset would be on at rest in about 2 of 60 trim samples.
      - Degrades margin
-     - The built clamp compared fb with vref through a pair of W 8 L 2 lvt devices and a 0.3 to
-       0.25 current ratio. It was not kept, so the case does not arise.
+     - Accepted. The clamp was not built in this form. The clamp that was built compared fb with
+       vref through W 8, L 2 lvt devices, and it was not kept either.
      - ``trim`` over its mismatch samples, had the clamp been kept
    * - CR2-4
      - Typical, 100 pF, code 31. The gate clamp acts during start-up while vset swings between

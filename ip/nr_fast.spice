@@ -58,8 +58,8 @@ xtrack track track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xnull_sink nz track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion, so the triode conductance follows the diode current
 xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6 times the diode. With the 1 pF on vset in nr_ota, 7 times left 44.4 degrees at no load and
-* 100 pF when fast, and 8 times 42.1.
+* 6 times the diode. Larger flattens the loop above the zero at no load and 10 pF, and with the
+* 1 pF on vset in nr_ota, 7 times left 44.4 degrees at no load and 100 pF when fast.
 xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
 * spike path reference

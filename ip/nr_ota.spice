@@ -55,10 +55,8 @@ XCC vset cas2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * The cascode sources still move with vdd by about 1 %. This copy of Cc on the
 * other side makes that movement common mode, so it cancels in the mirror.
 XCD cas1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* 1 pF on vset. In a large swing Cc's return floats with vset, and vset is then left with a few
-* hundred fF that the OTA's uA currents swing from rail to rail within 0.1 us. At start-up this
-* set the slow loop ringing between 0.45 and 1.27 V and vout peaked at 1.085 V. More than 1 pF
-* takes phase margin from the fast loop, whose vset input it stiffens.
+* In a large swing Cc's return floats with vset, which is then left with a few hundred fF, and at
+* start-up the slow loop rang between 0.45 and 1.27 V. 1 pF stops it. More took fast-loop margin.
 XCL vset vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * Cancels the ripple current that the gate capacitance of XM6 draws from first.
 * About 15 fF, tuned at the slow corner.
