@@ -242,3 +242,41 @@ the pass gate only rose with vdd, and a clamp four times wider changed the resta
 NMOS diode, mirrored onto the mirror's gate) did not act, because the falling edge of the dip had
 left its sense node below ground, so that share is not measured. This is open, with the restart
 row.
+
+## Charge budget of the load step on the drawn core
+
+Both peaks sit at the light end of an edge. The pass gate must follow Vsg = n Ut ln I, so it has
+to move at n Ut (dI/dt) / I, fastest where the current is least. At 66 uA (50 uA of load and the
+16 uA sink) and 4.5 uA/ns that is about 4.8 mV/ns at the slow corner and 5 mV/ns at the fast one.
+We probed one run at each corner with 0 pF: the schematic stage with the extracted coupling
+capacitances added (70.1 mV of undershoot against 73.6 mV with the stage fully extracted), and
+the extracted pass device and OTA.
+
+| Rising edge, slow corner, 0 pF | Figure |
+|---|---|
+| vout after 2.5 ns, and at the dip (11 ns) | -12 mV, -70 mV |
+| load added by the dip | about 50 uA |
+| pass gate movement by the dip | 20 mV, 1.8 mV/ns against 4.8 mV/ns needed |
+| pull-down (xdown) at rest and at the dip | 3.4 uA, 4.5 uA |
+| pull-up (xup) at rest and at the dip | 3.4 uA, 2.2 uA |
+| Cm through the nulling device, at the dip | about 2 uA of pull-down |
+| undershoot spike mirror at the dip | 0.1 uA (its gate has reached 0.11 V) |
+| net pull-down, and the effective gate capacitance it implies | 4.3 uA, about 2.4 pF |
+| deficit carried by the pass device's gds at the dip | about 14 uA (0.2 mS x 70 mV) |
+
+So the gate needs about 12 uA of net pull-down from the first nanoseconds of the edge, and the
+stage gives about 1 uA more than at rest. Its drive is set by the tail (2.7 uA at 50 uA of load)
+and by the fold mirror, whose gate moved only 16 mV by the dip. The spike path has not left its
+dead zone. At 0 pF the peak is set by the conductance on vout, not by capacitance, so every uA
+of deficit costs about 5 mV.
+
+The falling edge at the fast corner is the same story the other way. The gate rises from 1.013
+to 1.112 V over the 100 ns edge, 1 mV/ns against the 5 mV/ns that 66 uA asks at 70 C. The pull-up
+stays near 10 uA while the pull-down falls from 10.4 to 3.6 uA, and the overshoot mirror delivers
+0.07 uA. The excess pass current at the end of the edge, about 20 uA, goes into the pass device's
+gds and lifts vout by 80 mV.
+
+Extraction costs about 17 mV of undershoot at the slow corner (56 mV with the schematic stage).
+Added one group at a time to the schematic, the coupling capacitances on fold, set_load,
+sense_load and tail (about 0.4 pF in all) add 8 mV, those on the gate 4 mV and those on comp 3 mV.
+The stage's internal nodes run at 1 to 3 uA, so a few tens of fF on each is enough to slow it.
