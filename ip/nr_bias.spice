@@ -1,6 +1,6 @@
-* nr_bias: beta-multiplier bias, start-up hold and minimum load
+* nr_bias: beta-multiplier bias and start-up hold
 
-.subckt nr_bias vdd vss vref nbias gate vset run vout
+.subckt nr_bias vdd vss vref nbias gate vset run
 
 * core mirror
 * lvt at L 4 for output resistance, 0.5 uA at Vsg 0.54 V (0.65 V slow)
@@ -77,10 +77,5 @@ xsg gate run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 * releases the hold near 0.55 V of supply, before the switch can pass vref, so vset then starts
 * near vss and the start-up peak is still open.
 xsv vset hold vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* minimum load
-* sixteen nbias units, 16.4 uA at typical; the pass device needs this much current at no load
-* for the fast loop's output pole
-xsink vout nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=72.64 ps=72.64
 
 .ends nr_bias

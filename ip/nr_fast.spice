@@ -11,7 +11,7 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * 1/64 copy of the pass device feeds the tail through a 1 to 4 mirror, and the lvt device in
 * series caps the copy at about 2 uA. The tail runs from about 1.2 uA at no load to 2.8 uA at
 * 50 uA and 6.5 uA at 500 uA (typical).
-xreplica replica gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xreplica replica gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * four units of the pref diode
 xlimit adapt pref replica vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xadapt adapt adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,24 +43,25 @@ xmirror fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 xdown gate fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller compensation
-* 7.2 pF, crossover near 1 MHz at 50 uA and 100 pF
+* 5 pF, crossover near 0.7 MHz at 50 uA and 100 pF
 * Bottom plate on comp, so that its substrate capacitance stays off the gate
-xcomp gate comp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcomp gate comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nulling device
 * A fixed resistor can't hold the zero near the crossover from 10 to 500 uA, so the nulling
 * resistance is an lvt device in triode between vout and Cm, whose gate sits one diode drop
 * below vout. The diode carries 1/128 of the pass current, so the resistance falls with the
 * pass device's gm: about 38 kOhm at no load and 3.5 kOhm at 500 uA (typical).
-xreplica_z track gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xreplica_z track gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtrack track track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to xtrack
 xnull_sink nz track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion, so the triode conductance follows the diode current
-xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6 times the diode. Larger flattens the loop above the zero at no load and 10 pF, and with the
-* 1 pF on vset in nr_ota, 7 times left 44.4 degrees at no load and 100 pF when fast.
-xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* Four units keep nz high enough for xnull_sink to stay saturated at 500 uA, ss, 0 C and 1.14 V.
+* With one unit it sat 26 mV into triode.
+xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* 12 times the diode unit, which restores the nulling resistance that the wider diode took away
+xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 m=2
 
 * spike path reference
 * two half units of nbias, 1 uA into a PMOS diode for the undershoot detector, the overshoot offset
@@ -104,5 +105,23 @@ xoffset_dn kick_dn_d nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 xkick_dn_diode kick_dn_d kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 units of xkick_dn_diode
 xkick_dn gate kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+
+* adaptive minimum load
+* The sink is a mirror of a replica whose source sits on vout, with its gate held by a slow RC.
+* At DC it takes a fixed 16 uA at every trim code. On a load edge the gate stays put, so the
+* sink falls towards zero when vout dips and grows exponentially when vout rises, and above
+* about 100 kHz it loads vout with I/(n Ut), several times the pass device's gds at light load.
+* unit mirror of nbias, 1 uA
+xsink_bias sink_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak inversion, L 1 to keep the ratio flat over the corners
+xsink_replica sink_ref sink_ref vout vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* about 0.5 MOhm into 4 pF, 2 us
+xsink_filter sink_ref sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=530
+xsink_hold sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 18 units of xsink_replica, about 16 uA
+xsink sink_drain sink_gate vout vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18
+* The diode drops the sink's Vsd from 0.95 V to near the replica's. Straight to vss, the
+* sink ran 19 times the replica in place of 18.
+xsink_diode sink_drain sink_drain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends nr_fast
