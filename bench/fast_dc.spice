@@ -1,5 +1,6 @@
 * fast_dc: nr_fast alone, DC gain from vsense to the pass gate at 500 uA
 .include ../ip/nr_fast.spice
+.include ../ip/nr_pass.spice
 
 * supply and bias
 vsupply vdd 0 {vdd}
@@ -7,12 +8,11 @@ ibias vdd nbias 1u
 xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vset vset 0 0.95
 
-* pass gate and a 1/64 copy of the pass device
-* The stage's nulling diode draws 1/128 of the pass current from vout, so a load of 1/128
-* leaves the copy at 1/64 of 500 uA and the gate at its 500 uA level.
-cgate gate 0 3p
-xcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-iload out 0 3.906u
+* pass device at 500 uA
+* The stage draws its sink, the sink's replica and the nulling diode from vout, so the pass
+* device carries them on top of the load, as in the regulator.
+xpass vdd gate out nr_pass
+iload out 0 500u
 xfast vdd 0 vset vsense out gate nbias nr_fast
 
 * loop break

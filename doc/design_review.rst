@@ -8,7 +8,9 @@ out of the first simulations of the whole regulator (RUN-1 to RUN-3). The review
 circuit found LR-1 to LR-4, and the review of the change that answered them found CR-1 to CR-4;
 CR-5 came out of the first runs of that change, and RUN-4 out of the headroom report on the
 extracted core. A proposed pair of clamps against the windup of LR-1 was reviewed before it was
-built (CR2-1 to CR2-5), and the runs that followed found RUN-5 and RUN-6. The table keeps each finding,
+built (CR2-1 to CR2-5), and the runs that followed found RUN-5 and RUN-6. A review of the drawn core
+found R3-1 to R3-4. The change that answered R3-1 (an adaptive sink on vout) was reviewed before it
+was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -261,3 +263,96 @@ stands in ``signoff/pending``.
        to W 24 to win back the fast loop's no-load margin. vout rises without overshoot at every
        corner. 5 pF also worked but left the fast loop 42.2 degrees.
      - ``startup`` (row ``startup_peak``), ``loop_fast``
+
+   * - R3-1
+     - Load step at 0 pF on the extracted core: undershoot 73.6 mV (slow), a dip 11 to 15 ns into
+       the rising edge, and overshoot 79.7 mV (fast) at the end of the falling edge. The gate must
+       move at n Ut (dI/dt) / I, about 5 mV/ns at 66 uA, and the class-A stage gives it about
+       1 uA more than at rest into about 2.4 pF (charge budget in ``doc/failures/nr_fast.md``).
+     - Serious
+     - The 16 uA minimum load moved into nr_fast as a sink whose gate is held by a 2 us RC at a
+       replica's level, so it falls in a dip and grows exponentially in an overshoot, and the pass
+       device was halved to 0.64 mm, which halves the gate charge an edge asks for. Cm is 5 pF.
+       Undershoot 52.0 mV (slow, 0 pF) and overshoot 55.4 mV (fast, 0 pF) in the extracted runs of
+       the change. CI figures are in the README.
+     - ``load_step`` at 0 and 100 pF, every corner, on the extracted core
+   * - R3-2
+     - Restart: 1.323 V (fast, 0 pF, code 31). In the 0.9 V dip vset sits at the cell and the
+       gate at 0.365 V, and on the 2 us return vset rides up with the cell.
+     - Serious
+     - See CR3-1 and the restart notes in ``doc/failures/nr_fast.md``.
+     - ``restart`` (row ``restart_peak``)
+   * - R3-3
+     - Headroom -30.9 mV: the nulling diode's sink is in triode at 500 uA, slow, 0 C, 1.14 V.
+     - Degrades margin
+     - The nulling diode is four units, which lifts nz so that the sink stays saturated, and the
+       nulling device is four times wider to keep its resistance (CR4-1). 65.9 mV on the extracted
+       core before the nulling device was widened. CI figure in the README.
+     - ``headroom`` (row ``slow_corner_headroom``)
+   * - R3-4
+     - CI's long pole: ``dropout`` at the slow corner ran over 6 minutes (300 DC points in 2 mV
+       steps), and CI took 36 minutes on a 2-core machine.
+     - Degrades margin
+     - A 20 mV sweep finds the knee and a 2 mV sweep across it gives the figure (43.09 mV, as
+       before). The bench now takes about 100 s at the slow corner with the extraction.
+     - ``dropout``, CI time on the machine it runs on
+   * - CR3-1
+     - Restart, fast, 0 pF, code 31, with the sink: 1.291 V. With vset also held at its operating
+       point by an ideal source, still 1.128 V (0.9 V dip). The gate is pulled to 0.04 V in the dip
+       and reaches only 1.06 V by the end of the 2 us return, so vout follows the cell; the sink
+       takes 85 to 127 uA then.
+     - Serious
+     - The sink does not touch the gate lag. See the restart notes in ``doc/failures/nr_fast.md``.
+     - ``restart`` (row ``restart_peak``)
+   * - CR3-2
+     - A standing current in the undershoot path's mirror (no dead zone): at slow, no load, it
+       feeds 3.95 uA into the gate, more than the stage can sink, and vout sits at 1.104 V (1.281 V
+       and 47 uA at typical). Mismatch alone would put about 3 uA into the gate.
+     - Serious
+     - Not built. The spike paths keep their dead zones.
+     - ``quiescent``, ``loop_fast`` at no load, ``trim`` samples
+   * - CR3-3
+     - A quasi-floating pull-down on the OTA's output coupled from node first: OTA supply coupling
+       -33.7 dB at the fast corner (row -55 dB), because first follows vdd.
+     - Serious
+     - Not built.
+     - ``ota_supply`` (row ``ota_supply_coupling``)
+   * - CR3-4
+     - Quiescent current with the sink as first proposed: 34.85 uA at typical, because the sink
+       ran 18.9 times its replica at 0.95 V of Vsd against the replica's 0.3 to 0.55 V.
+     - Degrades margin
+     - An NMOS diode under the sink brings the two Vsd close, and at L 1 the ratio stays within
+       4 % over the corners. 31.3 uA at typical on the extracted core.
+     - ``quiescent``
+   * - CR3-5
+     - The sink as first sized gives 0.25 to 0.39 mS, and its gate capacitance lets the RC node
+       follow a quarter of a fast swing: 67.9 mV of undershoot (slow, 0 pF).
+     - Degrades margin
+     - The sink's body is on vdd, so its gate-to-body capacitance no longer couples vout into the
+       RC node, and the filter has 4 pF. The halved pass device gives the rest (R3-1).
+     - ``load_step`` at 0 pF
+   * - CR3-6
+     - Slow loop, typical, 50 uA, 100 pF, with the OTA change of CR3-3: the second 0 dB region
+       moves to 1.68 to 1.88 MHz and the worst margin falls from 79.2 to 62.1 degrees.
+     - Minor
+     - The OTA change was not built.
+     - ``loop_slow``
+   * - CR4-1
+     - Fast loop, slow corner, 50 uA, 10 pF, with the nulling diode widened to four units and the
+       nulling device only doubled: 42.4 degrees on the schematic and 35.9 degrees extracted,
+       crossing at 14 to 17 MHz, because Gm times the nulling resistance rose above 1 there (the
+       resistance follows the ratio of nulling device to diode, which had halved). 35.1 degrees at
+       5 pF and 80 uA off the locked grid.
+     - Serious
+     - The nulling device is four times wider, which restores the ratio of 6: 72.6 degrees at 50 uA
+       and 10 pF and 70.6 degrees at 80 uA and 5 pF (slow, extracted), 55.9 degrees at no load
+       and 100 pF (fast).
+     - ``loop_fast`` at every locked point
+   * - CR4-2
+     - Texts left behind by the change: the architecture's 1.2 to 2 mm and Vsg 0.85 V, the nulling
+       comment's resistances, and the pass device's 0.11 V, which holds at 1.15 V (0.098 V at
+       1.14 V in the regulator).
+     - Minor
+     - The netlist comments and the README were brought up to date. The architecture document
+       lies outside the project and keeps its first-cut figures.
+     - ``pass_dc``, ``headroom``

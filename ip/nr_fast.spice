@@ -51,7 +51,7 @@ xcomp gate comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * A fixed resistor can't hold the zero near the crossover from 10 to 500 uA, so the nulling
 * resistance is an lvt device in triode between vout and Cm, whose gate sits one diode drop
 * below vout. The diode carries 1/128 of the pass current, so the resistance falls with the
-* pass device's gm: about 38 kOhm at no load and 3.5 kOhm at 500 uA (typical).
+* pass device's gm.
 xreplica_z track gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtrack track track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to xtrack
@@ -60,8 +60,9 @@ xnull_sink nz track vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 * Four units keep nz high enough for xnull_sink to stay saturated at 500 uA, ss, 0 C and 1.14 V.
 * With one unit it sat 26 mV into triode.
 xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* 12 times the diode unit, which restores the nulling resistance that the wider diode took away
-xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 m=2
+* Six times the diode, W 96 in all. In weak inversion the resistance follows that ratio, and at
+* three times the fast loop kept only 36 degrees at 50 uA and 10 pF (slow, extracted).
+xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 m=4
 
 * spike path reference
 * two half units of nbias, 1 uA into a PMOS diode for the undershoot detector, the overshoot offset

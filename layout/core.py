@@ -334,8 +334,8 @@ def draw_pass():
     d = Drawing("nr_pass", {"gate": 0, "vout": 2000, "vdd": 4500}, {"vout": 2000, "vdd": 2000})
     x = 6500
 
-    # eight instances of 32 fingers 5 um wide, two to a row
-    instance = (5000, 150, ["gate"] * 32, ["vdd", "vout"] * 16 + ["vdd"])
+    # eight instances of 16 fingers 5 um wide, two to a row
+    instance = (5000, 150, ["gate"] * 16, ["vdd", "vout"] * 8 + ["vdd"])
     rows = [("pfet_01v8", [instance, instance], ["gate"], ["vdd", "vout"])] * 4
     right = x + row_width(rows[0][1])
     top = stack(d, x, right, 1500, rows, "vdd", "nsdm")
@@ -346,15 +346,17 @@ def draw_pass():
 
 def draw_fast():
     nets = ["vss", "vdd", "vset", "vsense", "vout", "gate", "nbias", "tail", "sense_load", "set_load", "fold",
-            "replica", "adapt", "pref", "track", "nz", "comp", "kick_up", "kick_up_d", "kick_dn", "kick_dn_d"]
+            "replica", "adapt", "pref", "track", "nz", "comp", "kick_up", "kick_up_d", "kick_dn", "kick_dn_d",
+            "sink_ref", "sink_gate", "sink_drain"]
     left = 65000
     d = Drawing("nr_fast", {net: left + k * CHANNEL for k, net in enumerate(nets)})
     x = left + len(nets) * CHANNEL + 1000
 
     # MIM capacitors, stacked at the left
-    mim(d, 1000, 4000, 60000, 60000, "gate", "comp")
-    mim(d, 1000, 68300, 28300, 28300, "kick_up", "vout")
-    mim(d, 1000, 100900, 20000, 20000, "kick_dn", "vout")
+    mim(d, 1000, 4000, 50000, 50000, "gate", "comp")
+    mim(d, 1000, 58300, 28300, 28300, "kick_up", "vout")
+    mim(d, 1000, 90900, 20000, 20000, "kick_dn", "vout")
+    mim(d, 1000, 115200, 45000, 45000, "sink_gate", "vss")
 
     # spike path resistors below the devices
     # The 300 um body folds into ten, which brings both its ends to the bottom, so
@@ -370,6 +372,10 @@ def draw_fast():
     first, last = resistor(d, x + 3500, 4000, 300000, 10)
     pad("pref", first[0], first[1] + 480)
     pad("kick_dn", last[0], last[1] - 220)
+    # The filter's pads sit higher than those of the 300 um body, so that the two pairs of tracks clear each other.
+    first, last = resistor(d, x + 19000, 5500, 530000, 20)
+    pad("sink_ref", first[0], first[1] + 480)
+    pad("sink_gate", last[0], last[1] - 220)
 
     # NMOS: input pair, fold mirror, undershoot mirror, then the long-channel mirrors
     pair = interleave("ABBA", {"A": ("vsense", "sense_load"), "B": ("vset", "set_load")}, "tail")
@@ -381,13 +387,15 @@ def draw_fast():
                                            "O": ("nbias", "kick_dn_d")}, "vss")
     detector = interleave("DD", {"D": ("kick_up", "kick_up_d")}, "vss")
     nmos = [
-        ("nfet_01v8", islands_of(pair, 5000, 500) + islands_of(fold, 5000, 1000) + [chain(1000, 150, kick_down)],
-         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d"],
-         ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d"]),
-        ("nfet_01v8", [chain(2000, 2000, tail), chain(2000, 2000, track), chain(1000, 2000, units_of_nbias),
+        ("nfet_01v8", islands_of(pair, 5000, 500) + islands_of(fold, 5000, 1000) + [chain(1000, 150, kick_down)]
+         + [chain(8000, 500, [("sink_drain", ["sink_drain", "vss"])])],
+         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d", "sink_drain"],
+         ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d", "sink_drain"]),
+        ("nfet_01v8", [chain(2000, 2000, tail), chain(2000, 2000, track),
+                       chain(2000, 2000, [("nbias", ["vss", "sink_ref"])]), chain(1000, 2000, units_of_nbias),
                        chain(1000, 2000, detector)],
          ["adapt", "track", "nbias", "kick_up"],
-         ["adapt", "vss", "tail", "nz", "track", "pref", "kick_dn_d", "kick_up_d"]),
+         ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d"]),
     ]
 
     # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, replicas and overshoot mirror
@@ -396,16 +404,19 @@ def draw_fast():
     limit = interleave("LLLL", {"L": ("pref", "adapt")}, "replica")
     units_of_pref = interleave("OOOPPDD", {"O": ("pref", "kick_up_d"), "P": ("pref", "pref"),
                                            "D": ("kick_dn", "kick_dn_d")}, "vdd")
-    null = interleave("XXXX", {"X": ("nz", "comp")}, "vout")
-    replicas = interleave("RRRRZZ", {"R": ("gate", "replica"), "Z": ("gate", "track")}, "vdd", start="source")
+    null = interleave("X" * 16, {"X": ("nz", "comp")}, "vout")
+    null_diode = interleave("DDDD", {"D": ("nz", "nz")}, "vout")
+    sink = interleave("R" + "S" * 18, {"R": ("sink_ref", "sink_ref"), "S": ("sink_gate", "sink_drain")}, "vout")
+    replicas = interleave("RRZ", {"R": ("gate", "replica"), "Z": ("gate", "track")}, "vdd", start="source")
     kick_up = interleave("D" + "K" * 48, {"D": ("kick_up_d", "kick_up_d"), "K": ("kick_up_d", "gate")}, "vdd")
     pmos = [
         ("pfet_01v8_lvt", islands_of(loads, 2000, 1000), ["sense_load", "set_load", "gate", "fold"],
          ["vdd", "gate", "fold", "sense_load", "set_load"]),
         ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(6000, 1000, null),
-                           chain(4000, 1000, [("nz", ["nz", "vout"])])],
+                           chain(4000, 1000, null_diode)],
          ["pref", "kick_dn", "nz"],
          ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz"]),
+        ("pfet_01v8_lvt", [chain(5000, 1000, sink)], ["sink_ref", "sink_gate"], ["vout", "sink_ref", "sink_drain"]),
         ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d"],
          ["replica", "vdd", "track", "kick_up_d", "gate"]),
     ]

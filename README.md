@@ -7,6 +7,8 @@ of about 4 mV a step. The 0.6 V reference and the trim code come from outside th
 
 Regulation uses two loops. A fast loop compares vout directly with a reference node (vset) in an
 NMOS-input current-mirror stage, which drives the gate of a common-source pfet_01v8 pass device.
+The stage also holds the regulator's minimum load, a 16 uA sink on vout whose gate is held by a
+slow RC, so that it gives way in a dip and grows exponentially in an overshoot.
 A slow loop, a Miller-compensated two-stage OTA with an nfet_01v8_lvt input pair in weak inversion,
 compares the divided output with 0.6 V and drives vset. The slow loop sets the DC level and
 removes the fast stage's offset, so the fast stage only needs speed and moderate gain.
@@ -16,7 +18,7 @@ removes the fast stage's offset, so the fast stage only needs speed and moderate
                │                              │             │
           ┌────┴────┐  nbias             ┌────┴───┐     ┌───┴──────┐
           │ nr_bias ├───────────┬────────┤nr_fast │gate │ nr_pass  │
-          │(+ sink) │           │  vset ─┤ (+Cm)  ├─────┤ pfet_01v8│
+          │(+ hold) │           │  vset ─┤ (+Cm,  ├─────┤ pfet_01v8│
           └────┬────┘           │ ┌──────┤ vsense │     └───┬──────┘
                │           ┌────┴─┴─┐    └────────┘         │
  vref (0.6 V) ─┼───────────┤ nr_ota ├── vset                ├── vout (0.95 V)
@@ -44,10 +46,10 @@ Magic, LVS in netgen, and one block bench each on the extracted netlist.
 
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
-| nr_pass | pfet_01v8, L 0.15 um, 1.28 mm in eight instances | load + 10 uA |
-| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, and capacitively coupled spike paths in both directions | about 8 uA at no load |
+| nr_pass | pfet_01v8, L 0.15 um, 0.64 mm in eight instances | load + 21 uA |
+| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor (5 pF) to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, capacitively coupled spike paths in both directions, and the adaptive 16 uA minimum-load sink on vout | about 8 uA at no load, with 17 uA for the sink |
 | nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, 1 pF from vset to vss against start-up ringing, output device switched off during the hold | 2.4 uA |
-| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref), 16 uA minimum load on vout | 18 uA with the sink |
+| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref) | 2 uA |
 | nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
 
 ## Ports

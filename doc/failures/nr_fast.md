@@ -280,3 +280,39 @@ Extraction costs about 17 mV of undershoot at the slow corner (56 mV with the sc
 Added one group at a time to the schematic, the coupling capacitances on fold, set_load,
 sense_load and tail (about 0.4 pF in all) add 8 mV, those on the gate 4 mV and those on comp 3 mV.
 The stage's internal nodes run at 1 to 3 uA, so a few tens of fF on each is enough to slow it.
+
+## The load step closed with an adaptive sink and a smaller pass device
+
+The class-A stage can never give more than 2.5 times its tail to the gate, so we changed what the
+gate has to do instead. Two changes together closed both rows on the extracted core.
+
+The 16 uA minimum load left nr_bias and became a sink in nr_fast whose gate is held by a slow RC
+(2 us) at the level that a replica with its source on vout sets. At DC it is a fixed 16 uA. On an
+edge the gate stays put, so the sink falls towards zero in a dip and grows as exp(dV / n Ut) in
+an overshoot, and above about 100 kHz it loads vout with I / n Ut, several times the pass device's
+gds at light load. At 0 pF the peaks are set by the conductance on vout, so this is where the
+16 uA buys most.
+
+The pass device went from 1.28 mm to 0.64 mm. In weak inversion its gm at a given current does
+not depend on the width, but the gate charge that an edge asks for halves. The gate floor row
+keeps 0.11 V (at least 0.05 V) and the dropout row has a wide margin.
+
+These runs used the schematic stage with the coupling capacitances of the previous extraction
+added, the extracted OTA, and 0 pF (the stage fully extracted read about 3 mV higher at the slow
+corner):
+
+| Attempt | Undershoot, slow | Overshoot, fast | Quiescent, typical |
+|---|---|---|---|
+| as drawn before, fixed 16 uA sink | 70.7 mV | 79.5 mV | 31.0 uA |
+| sink of 16 units W10 L1, body on vdd, straight to vss | 64.4 mV | 57.9 mV | 33.4 uA |
+| the same without the spike paths | regulator lost at 500 uA | 62.7 mV | 32.0 uA, 4.4 mV of ripple |
+| sink of 15 units W5 L0.35 | 53.8 mV | 46.5 mV | 46.2 uA |
+| sink of 18 units W5 L1 over an NMOS diode | 67.8 mV | 62.1 mV | 31.3 uA |
+| and the pass device halved, schematic pass device | 50.8 mV | 56.7 mV | 31.3 uA |
+| and Cm 5 pF in place of 7.2 pF | 47.8 mV | not run | not run |
+
+The short sinks only looked better because drain-induced barrier lowering ran them at 19 to
+46 uA against a replica at 0.3 to 0.55 V of Vsd. An NMOS diode under the sink brings its Vsd close
+to the replica's, and at L 1 the ratio stays within 4 % of 13.3 over the corners for 15 units, so
+18 units give about 16 uA. A standing current in the undershoot path's mirror (no dead zone) was
+ruled out before it was built, because the stage cannot sink it at no load (CR3-2).
