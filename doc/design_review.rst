@@ -29,7 +29,8 @@ stands in ``signoff/pending``.
        about 0.7 V of Vsg, carries 1 to 10 uA, and dropout grows to 0.3 to 0.44 V.
      - Serious
      - nr_fast is a current-mirror OTA whose NMOS pull-down takes the gate to about 0.15 V. The
-       pass device is sized for 500 uA at Vsg 0.85 V and Vsd 0.19 V at the slow corner.
+       pass device is sized for 500 uA at Vsd 0.19 V at the slow corner. At 0.64 mm (R3-1) it
+       needs Vsg 0.89 V there, and the gate stays 0.11 V above the floor.
      - ``pass_dc`` (row ``pass_gate_floor``), ``headroom`` (row ``slow_corner_headroom``),
        ``dropout``
    * - DR-2
@@ -280,7 +281,9 @@ stands in ``signoff/pending``.
      - Restart: 1.323 V (fast, 0 pF, code 31). In the 0.9 V dip vset sits at the cell and the
        gate at 0.365 V, and on the 2 us return vset rides up with the cell.
      - Serious
-     - See CR3-1 and the restart notes in ``doc/failures/nr_fast.md``.
+     - A windup release in the OTA with a supply-cancelled undershoot path met the row on the
+       schematic (1.030 V) but left vout at 0.711 V for several us after the deep return, and was
+       not kept (``doc/failures/nr_ota.md``). Not closed: 1.119 to 1.292 V on the extracted core.
      - ``restart`` (row ``restart_peak``)
    * - R3-3
      - Headroom -30.9 mV: the nulling diode's sink is in triode at 500 uA, slow, 0 C, 1.14 V.
@@ -302,7 +305,8 @@ stands in ``signoff/pending``.
        and reaches only 1.06 V by the end of the 2 us return, so vout follows the cell; the sink
        takes 85 to 127 uA then.
      - Serious
-     - The sink does not touch the gate lag. See the restart notes in ``doc/failures/nr_fast.md``.
+     - Accepted. The sink does not touch the gate lag or the windup. The attempts that followed
+       are under R3-2.
      - ``restart`` (row ``restart_peak``)
    * - CR3-2
      - A standing current in the undershoot path's mirror (no dead zone): at slow, no load, it
@@ -353,6 +357,6 @@ stands in ``signoff/pending``.
        comment's resistances, and the pass device's 0.11 V, which holds at 1.15 V (0.098 V at
        1.14 V in the regulator).
      - Minor
-     - The netlist comments and the README were brought up to date. The architecture document
+     - The netlist comments, DR-1 and the README were brought up to date. The architecture document
        lies outside the project and keeps its first-cut figures.
      - ``pass_dc``, ``headroom``

@@ -87,16 +87,17 @@ their reasons.
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
 | Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.030 mV (fast) | extracted core | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.98 mV (fast) | extracted core | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.5 to 5.2 mV | extracted core | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 73.6 mV (slow, 0 pF) | extracted core | missed, pending |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 79.7 mV (fast, 0 pF) | extracted core | missed, pending |
-| Settling to 2 mV after either edge (at most 10 us) | 2.81 us (slow, 100 pF) | extracted core | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 57.6 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 74.1 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Dropout at 500 uA, slow corner (at most 200 mV) | 43.1 mV | extracted core | met |
-| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.0 dB (slow, 1.25 V) | extracted core | met |
-| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.0 uA | extracted core | met; stretch missed |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.98 mV (slow) | extracted core | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -5.6 to 4.3 mV | extracted core | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 61.8 mV (slow, 100 pF) | extracted core | met |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.5 mV (fast, 0 pF) | extracted core | met |
+| Undershoot, stretch (at most 40 mV) | 61.8 mV (slow, 100 pF) | extracted core | stretch missed |
+| Settling to 2 mV after either edge (at most 10 us) | 2.23 us (slow, 100 pF) | extracted core | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 56.2 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 66.9 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Dropout at 500 uA, slow corner (at most 200 mV) | 53.8 mV | extracted core | met |
+| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 74.4 dB (slow, 1.25 V) | extracted core | met |
+| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.3 uA | extracted core | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
 | Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.013 V (fast, 0 pF, code 31) | extracted core | met |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
@@ -107,32 +108,36 @@ The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 46.5 deg (fast, 100 pF) | extracted core | met |
-| Slow-loop phase margin with no external load (at least 45 deg) | 61.1 deg (slow, 100 pF) | extracted core | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.323 V (fast, 0 pF, code 31) | extracted core | missed, pending |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000011 mV | extracted core | met |
-| Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.150 V | extracted nr_pass | met |
-| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | -30.9 mV | extracted core | missed, pending |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 55.9 deg (fast, 100 pF) | extracted core | met |
+| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 66.4 deg (fast) | extracted core | met |
+| Slow-loop phase margin with no external load (at least 45 deg) | 71.1 deg (fast, 100 pF) | extracted core | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.292 V (fast, 100 pF, code 31) | extracted core | missed, pending |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000006 mV | extracted core | met |
+| Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.108 V | extracted nr_pass | met |
+| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted core | met |
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
 
 `signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
 Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
-gate floor 0.150 V, fast-stage DC gain 35.2 dB at worst against 34 dB, OTA open-loop gain
+gate floor 0.108 V, fast-stage DC gain 34.7 dB at worst against 34 dB, OTA open-loop gain
 90.4 dB at worst against 70 dB), from the same CI run.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
-CI, with `make crossings` on 2026-12-25; `doc/crossings.md` holds the tables. One row misses there
-(OTA supply coupling, -47.4 dB at the fast, hot, 1.15 V crossing) and stands in `signoff/pending`.
-The fast loop's no-load margin is 45.0 degrees at that crossing, met with little to spare.
+CI, with `make crossings` on 2026-12-25 on the drawn change; `doc/crossings.md` holds the tables.
+One row misses there (OTA supply coupling, -47.4 dB at the fast, hot, 1.15 V crossing) and stands
+in `signoff/pending`. The fast loop's no-load margin is 53.0 degrees at that crossing (45.0 before
+the change).
 
-Four rows are missed on the extracted core and stand in `signoff/pending`: undershoot,
-overshoot, the restart peak and the slow-corner headroom. Each has three or more attempts
-recorded in `doc/failures/` and in the design review, and none of those attempts is in the
-netlist. The restart peak comes from the slow loop winding up while the cell is low, and from the
-pass gate, which the fast stage has pulled down in the dip and must lift again as the cell
-returns (RUN-5).
+The load step was closed by two changes to the drawn core. The minimum load became an adaptive
+sink inside the fast stage, and the pass device was halved to 0.64 mm, which halves the gate
+charge that an edge asks of the class-A stage (`doc/failures/nr_fast.md` has the charge budget
+and the runs). One row is missed on the extracted core and stands in `signoff/pending`: the
+restart peak. The slow loop winds up while the cell is below its range, and the undershoot spike
+path misfires as the cell returns. A windup release met the row on the schematic but left the
+rail at 0.71 V for several microseconds after the deep dip, so it was not kept
+(`doc/failures/nr_ota.md`).
 
 ## Using it
 

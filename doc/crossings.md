@@ -5,7 +5,8 @@ through `bench/crossings.toml` at the crossings below. Each table is signoff's o
 of that run. The drawn cells are simulated from their extraction, the bias and divider from
 their schematics, and where a run includes them signoff's status reads 'on the schematic'.
 The start-up runs use code 31, the highest output, so their row for the final output at
-mid-code does not apply to them: code 31 settles near 1.013 V.
+mid-code does not apply to them: code 31 settles near 1.013 V. The fast-loop runs use no load
+and 100 pF, and signoff judges every fast-loop row there, the one for 5 pF and 80 uA too.
 The runs below were made on 2026-12-25.
 
 | Crossing | Process, temperature, supply, passives |
@@ -19,25 +20,25 @@ nr_pass, `signoff sim bench/crossings.toml pass_dc --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.50036 | V | slow_cold_top | 0.50036 | 0.50036 | met |
+| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.45846 | V | slow_cold_top | 0.45846 | 0.45846 | met |
 
 nr_pass, `signoff sim bench/crossings.toml pass_dc --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.45195 | V | fast_hot_bottom | 0.45195 | 0.45195 | met |
+| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.39895 | V | fast_hot_bottom | 0.39895 | 0.39895 | met |
 
 nr_pass, `signoff sim bench/crossings.toml pass_dc --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.15036 | V | slow_passives_low | 0.15036 | 0.15036 | met |
+| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.10846 | V | slow_passives_low | 0.10846 | 0.10846 | met |
 
 nr_pass, `signoff sim bench/crossings.toml pass_dc --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.80195 | V | fast_passives_high | 0.80195 | 0.80195 | met |
+| Pass gate voltage above the pull-down floor of 0.15 V at 500 uA and 0.19 V across the pass device | at least 0.05 | 0.74895 | V | fast_passives_high | 0.74895 | 0.74895 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_cold_top`
 
@@ -99,57 +100,61 @@ nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_cold_top --at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 64.624 | deg | slow_cold_top cload=100p iload=0.0 | 64.624 | 64.624 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 64.624 | deg | slow_cold_top cload=100p iload=0.0 | 64.624 | 64.624 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_hot_bottom --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 45.045 | deg | fast_hot_bottom cload=100p iload=0.0 | 45.045 | 45.045 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 45.045 | deg | fast_hot_bottom cload=100p iload=0.0 | 45.045 | 45.045 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_passives_low --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 56.849 | deg | slow_passives_low cload=100p iload=0.0 | 56.849 | 56.849 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 56.849 | deg | slow_passives_low cload=100p iload=0.0 | 56.849 | 56.849 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_passives_high --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 52.755 | deg | fast_passives_high cload=100p iload=0.0 | 52.755 | 52.755 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 52.755 | deg | fast_passives_high cload=100p iload=0.0 | 52.755 | 52.755 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0095884 | mV | slow_cold_top | 0.0095884 | 0.0095884 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0095884 | mV | slow_cold_top | 0.0095884 | 0.0095884 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0095859 | mV | slow_cold_top | 0.0095859 | 0.0095859 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0095859 | mV | slow_cold_top | 0.0095859 | 0.0095859 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.021232 | mV | fast_hot_bottom | 0.021232 | 0.021232 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.021232 | mV | fast_hot_bottom | 0.021232 | 0.021232 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.021149 | mV | fast_hot_bottom | 0.021149 | 0.021149 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.021149 | mV | fast_hot_bottom | 0.021149 | 0.021149 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0075496 | mV | slow_passives_low | 0.0075496 | 0.0075496 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0075496 | mV | slow_passives_low | 0.0075496 | 0.0075496 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0075449 | mV | slow_passives_low | 0.0075449 | 0.0075449 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0075449 | mV | slow_passives_low | 0.0075449 | 0.0075449 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.038719 | mV | fast_passives_high | 0.038719 | 0.038719 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.038719 | mV | fast_passives_high | 0.038719 | 0.038719 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.038658 | mV | fast_passives_high | 0.038658 | 0.038658 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.038658 | mV | fast_passives_high | 0.038658 | 0.038658 | met on the schematic |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at code=31 --at cload=100p`
 
@@ -171,7 +176,7 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0255 | V | slow_passives_low cload=100p code=31.0 | 1.0255 | 1.0255 | met on the schematic |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_passives_low cload=100p code=31.0 | 1.0133 | 1.0133 | met on the schematic |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_passives_low cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 45.112 | mV | slow_passives_low cload=100p code=31.0 | 45.112 | 45.112 | met on the schematic |
 

@@ -132,3 +132,47 @@ its diode (W 24), which brings the fast loop's worst no-load margin to 46.5 degr
 rises without overshoot at all twelve start-up points (at most 1.0134 V at code 31 and 0.956 V
 at code 16). Those figures come from runs of the extracted netlist with the two devices edited,
 and the clean-clone CI run of 2026-12-25 on the drawn change gives 1.0134 V and 46.5 degrees.
+
+## A windup release met the restart row on the schematic, and browned out the rail
+
+With the adaptive sink and the halved pass device, the restart on the extracted core still peaks
+at 1.119 to 1.292 V (worst at the fast corner, 100 pF, code 31). Two mechanisms share the peak.
+In the 0.9 V dip the OTA winds first down, and on the return XM6 carries vset up with the cell
+until first unwinds about 1.3 us later. In the 1.1 V dip the undershoot spike path misfires,
+because its detector's source follows vdd at once while its gate lags through the 0.22 us bias
+RC, so the returning cell looks like an undershoot and the mirror pulls the pass gate down with
+1 to 13 uA just when it must rise.
+
+We built both fixes on the schematic. The undershoot path took its offset from a copy of the
+detector whose capacitor sits on vss, so the supply's share cancels, enabled only once vset is
+above about 0.5 V (start-up relies on that misfire to pre-charge vout). The OTA got a windup
+release. A flag says vset is within 25 mV of vdd, a second flag says the cell is rising (an lvt
+detector whose gate lags by 0.5 us), and when both are up a switch drives first to vdd and a latch
+holds the flag until the rise ends. A follower from vcas holds first above the level where XM2C
+leaves triode while wound. These runs are schematic, fast corner, 0 pF, code 31, deep and shallow
+dip, unless the row says otherwise:
+
+| Attempt | Restart peak |
+|---|---|
+| none | 1.287 V, 1.068 V |
+| sink body on vout | 1.287 V, 1.063 V |
+| undershoot mirror removed (diagnosis) | 1.287 V, 1.029 V |
+| and vset held at 1.007 V by an ideal source (diagnosis) | 1.042 V, 1.029 V |
+| release pulling cas1, long detector diode at 0.21 uA | 1.224 V, 1.030 V (flag 0.6 us late) |
+| release switch into first with a latch | 1.141 V |
+| short reference at 0.5 uA | 1.142 V (trips at 65 mV of lag) |
+| weak-inversion reference units, 1.5 times offset | 1.100 V |
+| four switch units, 0.5 us detector | 1.030 to 1.051 V over the twelve points |
+| sixteen switch units | 1.049 V at 100 pF (Cc kicks vset up by 0.14 V) |
+| and a floor on first | 1.013 V, 1.030 V at 100 pF |
+| and XM7 switched off during the lift | 1.082 V |
+| floor gated by the wound flag | start-up at slow peaks at 1.085 V |
+| and the supply-share cancellation, enabled from vset | 1.013 V, 1.030 V at 100 pF; worst of the twelve points 1.0304 V |
+
+Quiescent current rose by 2.1 uA, and the loop, load-step, start-up and OTA supply-coupling
+figures that were run held their rows. We did not keep it. After the deep return vout sags to
+0.711 V (fast, 100 pF, code 31), well below its 0.886 V in the dip itself, and is back above
+0.94 V only 4.8 us after the cell has returned, because XM7 drains vset while XM6 is held off.
+That is a brown-out of the rail that the row does not judge, and the release is a new function
+of the OTA that has had no review of its own, no layout and no extracted run. The restart row
+stays open with the figure of the drawn core.
