@@ -274,8 +274,8 @@ stands in ``signoff/pending``.
      - The 16 uA minimum load moved into nr_fast as a sink whose gate is held by a 2 us RC at a
        replica's level, so it falls in a dip and grows exponentially in an overshoot, and the pass
        device was halved to 0.64 mm, which halves the gate charge an edge asks for. Cm is 5 pF.
-       Undershoot 52.0 mV (slow, 0 pF) and overshoot 55.4 mV (fast, 0 pF) in the extracted runs of
-       the change. CI figures are in the README.
+       In the clean-clone CI run of 2026-12-25 the undershoot is 61.8 mV at worst (slow, 100 pF)
+       and the overshoot 55.5 mV (fast, 0 pF).
      - ``load_step`` at 0 and 100 pF, every corner, on the extracted core
    * - R3-2
      - Restart: 1.323 V (fast, 0 pF, code 31). In the 0.9 V dip vset sits at the cell and the
@@ -290,14 +290,15 @@ stands in ``signoff/pending``.
      - Degrades margin
      - The nulling diode is four units, which lifts nz so that the sink stays saturated, and the
        nulling device is four times wider to keep its resistance (CR4-1). 65.9 mV on the extracted
-       core before the nulling device was widened. CI figure in the README.
+       core in the clean-clone CI run of 2026-12-25.
      - ``headroom`` (row ``slow_corner_headroom``)
    * - R3-4
      - CI's long pole: ``dropout`` at the slow corner ran over 6 minutes (300 DC points in 2 mV
        steps), and CI took 36 minutes on a 2-core machine.
      - Degrades margin
      - A 20 mV sweep finds the knee and a 2 mV sweep across it gives the figure (43.09 mV, as
-       before). The bench now takes about 100 s at the slow corner with the extraction.
+       before). The bench now takes about 100 s at the slow corner with the extraction, and
+       ``.ci/run`` on a clean clone took 8.6 minutes on an 8-core machine.
      - ``dropout``, CI time on the machine it runs on
    * - CR3-1
      - Restart, fast, 0 pF, code 31, with the sink: 1.291 V. With vset also held at its operating

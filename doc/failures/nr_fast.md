@@ -316,3 +316,14 @@ The short sinks only looked better because drain-induced barrier lowering ran th
 to the replica's, and at L 1 the ratio stays within 4 % of 13.3 over the corners for 15 units, so
 18 units give about 16 uA. A standing current in the undershoot path's mirror (no dead zone) was
 ruled out before it was built, because the stage cannot sink it at no load (CR3-2).
+
+On the drawn change, in the clean-clone CI run of 2026-12-25, the undershoot is 61.8 mV at worst
+(slow, 100 pF; 46.4 mV and up elsewhere) and the overshoot 55.5 mV (fast, 0 pF). At 100 pF the
+dip is set by the loop's crossover, about 0.7 MHz at 50 uA, no longer by the gate's slew. The
+fast-loop margin is 55.9 degrees at worst (fast, no load, 100 pF) and quiescent current 31.3 uA.
+
+The nulling sink's headroom closed with the same change. Four units of the nulling diode lift nz,
+so xnull_sink stays saturated (65.9 mV of headroom at ss, 0 C, 1.14 V and 500 uA, extracted). The
+first try doubled the nulling device only. Its resistance follows the ratio of nulling device to
+diode, which had halved, so at 50 uA and 10 pF (slow) the loop crossed at 14 MHz with 36 degrees.
+Four times the width brings the ratio back to 6 and the margin there to 72.6 degrees.
