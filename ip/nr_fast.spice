@@ -121,8 +121,8 @@ xsink_filter sink_ref sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=530
 xsink_hold sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * 18 units of xsink_replica, about 16 uA
 xsink sink_drain sink_gate vout vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18
-* The diode drops the sink's Vsd from 0.95 V to near the replica's. Straight to vss, the
-* sink ran 19 times the replica in place of 18.
+* The diode drops the sink's Vsd from 0.95 V to near the replica's. Straight to vss, 16 units
+* ran 19 times the replica, and shorter units up to 46 times when fast.
 xsink_diode sink_drain sink_drain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends nr_fast

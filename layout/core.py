@@ -398,7 +398,8 @@ def draw_fast():
          ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d"]),
     ]
 
-    # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, replicas and overshoot mirror
+    # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, the adaptive sink, replicas
+    # and overshoot mirror
     loads = interleave("UFFUUAABBFFUUF", {"U": ("sense_load", "gate"), "F": ("set_load", "fold"),
                                           "A": ("sense_load", "sense_load"), "B": ("set_load", "set_load")}, "vdd")
     limit = interleave("LLLL", {"L": ("pref", "adapt")}, "replica")

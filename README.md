@@ -44,6 +44,10 @@ Magic, LVS in netgen, and one block bench each on the extracted netlist.
 
 ![Drawn core](doc/core_layout.png)
 
+The plot is drawn by `make layout-plot` from the GDS that `make layout` wrote on 2026-12-25 for
+the halved pass device and the fast stage with its adaptive sink. The same GDS was checked by the
+clean-clone CI run of that day.
+
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
 | nr_pass | pfet_01v8, L 0.15 um, 0.64 mm in eight instances | load + 21 uA |
