@@ -18,7 +18,7 @@ removes the fast stage's offset, so the fast stage only needs speed and moderate
                │                              │             │
           ┌────┴────┐  nbias             ┌────┴───┐     ┌───┴──────┐
           │ nr_bias ├───────────┬────────┤nr_fast │gate │ nr_pass  │
-          │(+ hold) │           │  vset ─┤ (+Cm,  ├─────┤ pfet_01v8│
+          │(+ hold) │           │  vset ─┤ (+Cm)  ├─────┤ pfet_01v8│
           └────┬────┘           │ ┌──────┤ vsense │     └───┬──────┘
                │           ┌────┴─┴─┐    └────────┘         │
  vref (0.6 V) ─┼───────────┤ nr_ota ├── vset                ├── vout (0.95 V)
@@ -45,8 +45,8 @@ Magic, LVS in netgen, and one block bench each on the extracted netlist.
 ![Drawn core](doc/core_layout.png)
 
 The plot is drawn by `make layout-plot` from the GDS that `make layout` wrote on 2026-12-25 for
-the halved pass device and the fast stage with its adaptive sink. The same GDS was checked by the
-clean-clone CI run of that day.
+the halved pass device and the fast stage with its adaptive sink. The clean-clone CI run of that
+day drew the same cells from the same script and checked them.
 
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
