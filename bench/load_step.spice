@@ -9,6 +9,7 @@ cload vout 0 {cload}
 iload vout 0 pwl(0 50u 20u 50u 20.1u 500u 60u 500u 60.1u 50u)
 
 .control
+save all @iload[current]
 tran 2n 100u 0 10n
 meas tran before_rise find v(vout) at=19.9u
 meas tran before_fall find v(vout) at=59.9u
@@ -32,4 +33,6 @@ if settle_us lt 0
   let settle_us = 0
 end
 print undershoot_mv overshoot_mv settle_rise_us settle_fall_us settle_us
+set wr_singlescale
+wrdata load_step.txt v(vout) @iload[current]
 .endc

@@ -12,4 +12,6 @@ noise v(vout) vsup dec 20 100 10k
 setplot noise2
 let noise_uvrms = 1e6*onoise_total
 print noise_uvrms
+set wr_singlescale
+wrdata noise.txt noise1.onoise_spectrum
 .endc

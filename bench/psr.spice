@@ -13,4 +13,6 @@ let psr_db = -gain_1k
 meas ac gain_100k find vdb(vout) at=100k
 let psr_100k_db = -gain_100k
 print psr_db psr_100k_db
+set wr_singlescale
+wrdata psr.txt v(vout)
 .endc

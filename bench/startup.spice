@@ -17,4 +17,6 @@ let bias_mv = 1000*bias_v
 meas tran bias_on_time when v(xdut.xcore.xbias.rtop)=10m cross=1
 meas tran bias_on_vdd find v(vdd) at=bias_on_time
 print peak_v final_v bias_mv bias_on_vdd
+set wr_singlescale
+wrdata startup.txt v(vout) v(vdd)
 .endc

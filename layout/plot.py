@@ -29,7 +29,7 @@ STYLE = [
 ]
 
 
-def main(folder="build/gds", out="doc/core_layout.png"):
+def main(folder="build/gds", out="doc/core_layout.png", note=None):
     figure, axes = plt.subplots(figsize=(10, 5.4))
     offset = height = 0
     for name in CELLS:
@@ -47,6 +47,8 @@ def main(folder="build/gds", out="doc/core_layout.png"):
     axes.set_ylim(-22, height + 5)
     axes.set_aspect("equal")
     axes.axis("off")
+    if note:
+        axes.set_title(note, fontsize=8, color="#444444")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
