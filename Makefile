@@ -8,7 +8,7 @@ REGULATOR_BENCHES := regulation load_step loop_fast loop_slow dropout psr quiesc
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 space := $(subst ,, )
 
-.PHONY: all venv tables netlists layout crossings layout-plot unit signoff test pending clean
+.PHONY: all venv tables netlists layout crossings layout-plot unit signoff test pending clean yield datasheet
 
 all: netlists
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
@@ -58,3 +58,13 @@ clean:
 # Block benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) tools/crossings.py --out doc/crossings.md
+
+# Trim over 1,000 model draws a corner, from fresh block runs; writes doc/yield.md
+yield: netlists layout
+	rm -rf build/yield
+	signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 3 --out build/yield
+	$(PYTHON) tools/yield.py build/yield doc/yield.md
+
+# Datasheet curves from fresh runs at the three corners; writes doc/datasheet/
+datasheet: netlists layout
+	$(PYTHON) tools/datasheet_plots.py

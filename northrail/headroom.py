@@ -1,11 +1,10 @@
 """Operating-point report: Vds - Vdsat of every MOSFET and the pass device's drive."""
 
-import re
 import sys
 from pathlib import Path
 
 from .netlist import mosfets
-from .spice import ROOT, SimulationError, regulator, run, signoff_paths
+from .spice import ROOT, SimulationError, printed, regulator, run, signoff_paths
 GATE_FLOOR = 0.15
 LOAD = "500u"
 # Switches, and devices in triode by design, are not judged by saturation headroom. They are found by
@@ -42,16 +41,7 @@ print v(vout) v(vdd) v(xdut.xcore.gate)
 
 
 def parse(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if not match:
-            raise ReportError(f"ngspice printed no {name}")
-        try:
-            values[name] = float(match.group(1))
-        except ValueError:
-            raise ReportError(f"{name} = {match.group(1)} is not a number") from None
-    return values
+    return printed(text, names, ReportError)
 
 
 def headroom(vds, vdsat):

@@ -1,5 +1,6 @@
 """Shared pieces of the command benches: the regulator deck and one ngspice run."""
 
+import math
 import os
 import re
 import subprocess
@@ -21,14 +22,14 @@ def signoff_paths(tool):
         raise SimulationError(f"{tool}: {missing} is not set; run this bench through signoff") from None
 
 
-def regulator(header, netlist, load):
+def regulator(header, netlist, load, supply_ac=False):
     """The whole regulator from the cell netlist, with the benches' reference and trim pins."""
     return f""".include "{header}"
 .include "{netlist}"
 .include "{ROOT / 'ip' / 'north_rail.spice'}"
 .include "{ROOT / 'bench' / 'common.spice'}"
 
-vsup vdd 0 {{vdd}}
+vsup vdd 0 {{vdd}}{" ac 1" if supply_ac else ""}
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 iload vout 0 {load}
 """
@@ -43,3 +44,20 @@ def run(folder, name, text, timeout=1200):
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SimulationError(f"ngspice failed; see {name}.log")
     return done.stdout
+
+
+def printed(text, names, error=SimulationError):
+    """name = number lines of an ngspice log; a missing, garbled or infinite one fails."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if not matches:
+            raise error(f"ngspice printed no {name}")
+        try:
+            value = float(matches[-1])
+        except ValueError:
+            raise error(f"{name} = {matches[-1]} is not a number") from None
+        if not math.isfinite(value):
+            raise error(f"{name} = {value}")
+        found[name] = value
+    return found

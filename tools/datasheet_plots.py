@@ -332,11 +332,11 @@ def plot_model(runs, path, source):
             chosen = loads == load
             vout_axis.plot(codes[chosen], transistors[chosen], "o", color=colour, markersize=2.5)
             vout_axis.plot(codes[chosen], model[chosen], style, color=colour, linewidth=0.8, label=f"{run.corner}, {load:g} uA")
-            error_axis.plot(codes[chosen], 1000 * (model[chosen] - transistors[chosen]), style, color=colour, linewidth=0.8)
-    for limit in (-1.5, 1.5):
-        error_axis.axhline(limit, color="black", linewidth=0.6, linestyle=":")
+            error_axis.plot(codes[chosen], 1e6 * (model[chosen] - transistors[chosen]), style, color=colour, linewidth=0.8)
+    # The difference is far inside the limit, so it is drawn in uV with the limit named
+    error_axis.text(0.01, 0.92, "limit +-1500 uV", transform=error_axis.transAxes, fontsize=7, va="top")
     vout_axis.set_ylabel("vout (V)")
-    error_axis.set_ylabel("model - transistors (mV)")
+    error_axis.set_ylabel("model - transistors (uV)")
     error_axis.set_xlabel("trim code")
     vout_axis.legend(fontsize=7, ncol=2, title="lines model, dots transistors", title_fontsize=7)
     return finish(figure, (vout_axis, error_axis), path, source)
@@ -370,8 +370,6 @@ PLOTS = {
 
 def figures_page(corners, sources, drawn):
     def caption(plot, text):
-        if plot not in sources:
-            return [f"Not drawn yet. {CONFIG} has no bench named model, so the generator skips this plot."]
         return [f"![{plot}]({plot}.png)", "", f"{text} {sources[plot].caption()}"]
 
     return [
@@ -415,7 +413,7 @@ def figures_page(corners, sources, drawn):
         "## Output against trim code",
         "",
         *caption("model_codes", "Output against trim code from the model (lines) and the transistors (dots) at "
-                 "the three corners, with their difference against the 1.5 mV limit below."),
+                 "the three corners, with their difference in uV below; the limit is 1.5 mV."),
         "",
         "## Drawn core",
         "",
@@ -436,9 +434,6 @@ def main():
 
     config = load_config()
     plots = dict(PLOTS)
-    if not any(bench["name"] == "model" for bench in config["bench"]):
-        print(f"datasheet: {CONFIG} has no bench named model yet, so model_codes.png is skipped", flush=True)
-        del plots["model_codes"]
 
     # Three signoff runs at a time, one ngspice job each
     with ThreadPoolExecutor(max_workers=3) as pool:

@@ -76,7 +76,19 @@ k = 16 - round((vout - 0.95 V) / LSB), with the LSB of the divider at code 16 (3
 output is measured again at k, and the code moves one step if the error is still above half an
 LSB and the step helps. `northrail/trim.py` runs this procedure on the transistor netlist, one
 ngspice run a code, with only the code changed between runs so that a mismatch sample is drawn
-alike in every run.
+alike in every run. `make yield` runs the same function on 1,000 Monte Carlo draws of the model
+at each corner and writes `doc/yield.md`. Its run of 2026-12-25 trimmed every draw to within
+5 mV (worst 2.02 mV), from an untrimmed sigma of 1.54 mV.
+
+## Model
+
+`northrail/model.py` writes the rail at every code and load, and its noise from 100 Hz to 10 kHz,
+from the OTA's offset and gain, the fast loop's static error, the divider's tap plan with its
+unit resistance and switch leakage, and the three blocks' noise densities. The command bench
+`model` fits these parameters from block runs at the corner, with 32 fixed-seed mismatch runs for
+the random ones, and compares the model with the whole regulator over the 32 codes at 50 and
+500 uA and with its .noise figure. `doc/model.md` has the equations, the parameters at each
+corner and how the model's spread compares with the transistors'.
 
 ## Results
 
@@ -106,7 +118,7 @@ their reasons.
 | Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.013 V (fast, 0 pF, code 31) | extracted core | met |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
-| Model against transistors over the trim codes (at most 1.5 mV) | | | not built, pending |
+| Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.00024 mV (slow) | model and extracted core | met |
 
 The project's own rows from the design review:
 
@@ -122,6 +134,7 @@ The project's own rows from the design review:
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
+| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.992 (slow) | model and extracted core | met |
 
 `signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
 Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
@@ -151,6 +164,8 @@ rail at 0.71 V for several microseconds after the deep dip, so it was not kept
 | `make test` | unit tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make layout` | draws nr_pass, nr_fast and nr_ota with `layout/core.py` into `build/gds` |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.md` |
+| `make yield` | runs the model bench at the three corners, then the trim procedure on 1,000 model draws a corner, and writes `doc/yield.md` |
+| `make datasheet` | runs the benches behind the datasheet's curves at the three corners and draws them into `doc/datasheet/` |
 | `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners into `build/tables` |
 | `bash .ci/run` | installs the Python packages into `.venv` and runs `make test` |
 
@@ -168,3 +183,6 @@ fault) therefore do not apply.
 
 - `doc/design_review.rst`: the reviews of the plan and of later changes, and the cases found in simulation.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
+- `doc/datasheet.md`: the macro's datasheet, with its curves in `doc/datasheet/`.
+- `doc/model.md`: the model of output voltage and noise, its parameters and its agreement with the transistors.
+- `doc/yield.md`: the record of the last `make yield` (generated).

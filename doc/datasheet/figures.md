@@ -43,7 +43,9 @@ Supply and output for a 10 us ramp of the cell at the three corners, code 16 (so
 
 ## Output against trim code
 
-Not drawn yet. signoff/north_rail.toml has no bench named model, so the generator skips this plot.
+![model_codes](model_codes.png)
+
+Output against trim code from the model (lines) and the transistors (dots) at the three corners, with their difference in uV below; the limit is 1.5 mV. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml model --corner typical|slow|fast --samples 0`, one run for each corner. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
 
 ## Drawn core
 

@@ -74,9 +74,56 @@ jumped to 1.1 V within 0.12 us of release. The hold now also turns the output de
 
 The crossing runs (`doc/crossings.md`) give -47.4 dB of vset over vdd at 1 kHz for ff, 70 C,
 1.15 V with low resistors and capacitors, against -55 dB. The three locked corners give -56.9 dB
-at worst and the other crossings -58.7 dB or better. The cause has not been analysed yet. The
-low supply with fast devices leaves the least Vds on the cascoded load, which is the first place
-we would look. The case is listed in `signoff/pending`.
+at worst and the other crossings -58.7 dB or better.
+
+The supply reaches vset through first. vset is held, so XM6 loses its Vsd one for one with vdd,
+and first has to move by gds6/gm6 more than vdd to keep the output current, while the mirror node
+does not. At the crossing XM6 has only 0.2 V across it (gm/gds 65), so first moves 14.3 mV per
+volt of supply against the mirror. The mirror's output cascode XM4C has 85 mV across it against
+a Vdsat of 60 mV (gm/gds 6), so the mirror's output conductance at first is 31.6 nS (2.3 nS at
+typical). That is 0.45 nA per volt in phase, and Cc (17.8 pF with C low) integrates it into
+4.0 mV per volt at 1 kHz, -47.9 dB on its own. The other terms, found with zero-volt sources in
+every branch at first, mirror, cas1 and cas2 in a private copy of the ota_supply deck (which
+reproduces signoff's schematic figures to 0.01 dB), are small: XM6's gate against XCX -61.4 dB,
+the input pair -74.5 dB, and Cc's own return less XCD -78.4 dB.
+
+Only this crossing has both conditions. At ff and 70 C XM6's Vsg is 0.234 V, and XM4 takes
+0.149 V of it (XM9's strong-inversion Vsg of 0.425 V less XM3C's 0.276 V), which leaves XM4C
+85 mV. The 1.15 V supply leaves XM6 0.2 V. The locked fast corner has the same starved XM4C, but
+first moves only 4.7 mV per volt at 1.5 V (-56.7 dB). The low-supply slow corners move first by
+12.6 mV per volt, but XM4C has 381 mV there. The room cannot come from XM4, which is the
+regulator's least headroom at the slow corner and 1.14 V (66.2 mV against 50 mV). The DC gain
+falls from 109.8 dB at typical to 84.8 dB at the crossing.
+
+Three sizings were run on the schematic of nr_ota (ota_supply at the three corners and the four
+crossings, and headroom at the slow corner and 1.14 V). vset over vdd in dB, DC gain in
+parentheses:
+
+| Corner | Before | XM6 L 8 | XM6 L 8, XCX doubled | XM6 W 120 L 6, XCX 1.75 times |
+|---|---|---|---|---|
+| typical | -75.2 (109.8) | -74.5 (113.6) | -62.0 (113.6) | -62.2 (112.6) |
+| slow | -67.8 (105.6) | -60.2 (109.3) | -64.7 (109.3) | -64.0 (107.8) |
+| fast | -56.7 (90.5) | -76.0 (104.1) | -62.2 (104.1) | -62.3 (102.6) |
+| slow_cold_top | -69.8 (110.9) | -70.4 (113.8) | -59.5 (113.8) | -60.1 (112.9) |
+| fast_hot_bottom | -47.3 (84.8) | -54.9 (98.6) | -59.0 (98.6) | -59.6 (96.4) |
+| slow_passives_low | -62.6 (105.6) | -56.9 (109.3) | -61.1 (109.3) | -61.8 (107.8) |
+| fast_passives_high | -58.5 (90.5) | -71.5 (104.1) | -59.7 (104.1) | -60.2 (102.6) |
+| least headroom, slow, 1.14 V | 66.2 mV | 66.3 mV | 66.3 mV | 66.3 mV |
+
+A longer XM6 needs more Vsg, which lowers first and gives XM4C room (75 mV over Vdsat), and it
+raises XM6's own gm/gds. At L 8 its gate doubled to 3.3 pF and XCX no longer matched it, so the
+gate term rose and the crossing missed by 0.07 dB. With XCX enlarged every point meets, but XCX
+then sets the figure everywhere and typical falls to -62 dB, because XM6's gate current depends
+on how far first moves and no single XCX cancels it at both 1.15 V and 1.5 V. The third sizing
+(720 um2 of gate rather than 1280 um2) is the best, -59.6 dB at worst. With it, loop_slow at the
+typical and fast corners (schematic) kept at least 62.4 degrees, and its least gain margin fell
+from 8.3 to 7.4 dB. The runs also show that the slow loop's return ratio peaks at +13.6 dB near
+1.7 MHz before any change (fast, 100 pF, schematic), well above the +0.2 dB given above for an
+earlier design, and crosses 0 dB again near 2.2 to 2.4 MHz with at least 56 degrees there.
+
+None of the three is in the netlist. A change of XM6 must be drawn and run on the extracted
+netlist, and its larger gate changes how first slews in the start-up and restart cases, so those
+must be run before it is adopted. The case stays in `signoff/pending`.
 
 ## first winds down while the cell is low
 
@@ -132,6 +179,13 @@ its diode (W 24), which brings the fast loop's worst no-load margin to 46.5 degr
 rises without overshoot at all twelve start-up points (at most 1.0134 V at code 31 and 0.956 V
 at code 16). Those figures come from runs of the extracted netlist with the two devices edited,
 and the clean-clone CI run of 2026-12-25 on the drawn change gives 1.0134 V and 46.5 degrees.
+
+A run of the start-up bench with vset and the pass gate saved (slow corner, 0 pF, code 16, the
+datasheet's run of 2026-12-25) shows what is left. The hold releases at 6.7 us, with 0.77 V of supply. vset is
+pulled to vss and stays there until about 17 us, then climbs at the OTA's slew rate while vout
+rests near 0.25 V. From 28 to 32 us, as vout passes 0.3 to 0.6 V, the pass gate swings between
+0.49 and 1.17 V, and the rail is within 2 mV of 0.950 V from 51 us after the ramp began. The peak and the
+final value meet their rows, but the start-up time is long and the ringing is open.
 
 ## A windup release met the restart row on the schematic, and browned out the rail
 
