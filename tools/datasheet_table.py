@@ -82,8 +82,8 @@ def main():
     table = [
         BEGIN,
         "",
-        f"Minimum, typical and maximum over the typical, slow and fast corners and every test condition"
-        f" named. Transistor figures come from {run_name}; the model rows come from {model_run_name}.",
+        "Minimum, typical and maximum over the typical, slow and fast corners and every test condition"
+        f" named. Transistor figures come from {run_name}. The model rows come from {model_run_name}.",
         "The typical column is the worst figure at the typical corner.",
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist |",
