@@ -26,7 +26,7 @@ def code_pins(code):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
 
 
-def circuits(load):
+def circuits():
     return f"""vsup vdd 0 {{vdd}}
 
 * OTA, vset returned to fb through a level shift
@@ -51,7 +51,7 @@ xfast vdd 0 vset_fast vout_fast vout_fast gate_fast nbias_fast nr_fast
 xpass vdd gate_fast vout_fast nr_pass
 xdivider_fast vdd 0 vout_fast fb_fast {code_pins(divider.MID_CODE)} nr_divider
 cwire_fast fb_fast 0 15f
-iload_fast vout_fast 0 {load}
+iload_fast vout_fast 0 {LOADS_UA[-1]}u
 
 * divider at mid-code from a held output
 vout_divider vout_divider 0 {VSET} ac 1
@@ -70,7 +70,7 @@ wrdata fast_noise_{load}u.txt noise{5 + 2 * index}.inoise_spectrum""" for index,
 .include "{header}"
 .include "{netlist}"
 
-{circuits(f"{heavy}u")}
+{circuits()}
 .control
 op
 let ota_offset_v = v(fb_ota)-v(vref_ota)
@@ -121,7 +121,7 @@ def mismatch_deck(header, netlist):
 .include "{header}"
 .include "{netlist}"
 
-{circuits(f"{LOADS_UA[-1]}u")}
+{circuits()}
 .control
 op
 let ota_offset_v = v(fb_ota)-v(vref_ota)

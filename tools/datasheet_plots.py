@@ -4,6 +4,7 @@
 import argparse
 import csv
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -109,10 +110,14 @@ def simulate(bench, corner, conditions, data, reuse=False):
         command += ["--at", f"{key}={value}"]
     print(" ".join(command), flush=True)
 
+    # signoff refuses a folder holding files it did not write, which would leave the last run's data
+    # in place, so the folder goes first and our log sits beside it
+    shutil.rmtree(folder, ignore_errors=True)
+
     # signoff sim exits non-zero on a missed row too, so the data file decides whether the run went through
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "signoff.log").write_text(done.stdout + done.stderr)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    folder.with_name(folder.name + ".log").write_text(done.stdout + done.stderr)
     try:
         run.file(data)
     except DatasheetError:
