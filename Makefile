@@ -10,7 +10,8 @@ space := $(subst ,, )
 
 .PHONY: all venv tables netlists layout crossings layout-plot unit signoff test pending clean yield datasheet
 
-all: netlists
+# The benches simulate the drawn cells, so the default target draws them first
+all: netlists layout
 	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner typical --samples 0
 	cat build/signoff/north_rail.sim.$(subst $(space),+,$(REGULATOR_BENCHES))/spec/table.md
 

@@ -5,6 +5,14 @@ It runs from one zinc-air cell (1.15 to 1.5 V, 0 to 70 C) and delivers an on-chi
 up to 500 uA into 0 to 100 pF, with no output pin. The output is set by a 5-bit production trim
 of about 4 mV a step. The 0.6 V reference and the trim code come from outside the macro.
 
+On a fresh machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command,
+two commands set up and run it from a clean clone:
+
+```
+make         # Python environment, divider netlist and core layout, then the regulator benches at typical
+make test    # unit tests, signoff run on every configuration, and the pending list
+```
+
 Regulation uses two loops. A fast loop compares vout directly with a reference node (vset) in an
 NMOS-input current-mirror stage, which drives the gate of a common-source pfet_01v8 pass device.
 The stage also holds the regulator's minimum load, a 16 uA sink on vout whose gate is held by a

@@ -86,7 +86,7 @@ bias noise reaches the rail through both the OTA and the fast stage, and in the 
 once in each block, uncorrelated, which is the likely source of the small difference.
 
 A tap plan that the netlist does not follow shows at once. The fault
-`tests/faults/divider_tap_fencepost.patch` moves every tap of the generator one node towards vss.
+`tests/cases/divider_tap_fencepost.patch` moves every tap of the generator one node towards vss.
 The regulator then sits about one step high at every code. At code 16 that is 3.98 mV, well
 inside the regulation row's 10 mV, and the trim would take it out. The model bench reads 4.52 mV
 against 1.5 mV (typical corner, all cells schematic, `signoff sim` of 2026-12-25 on a patched
