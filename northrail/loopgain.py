@@ -1,4 +1,4 @@
-"""Phase margin of a return ratio written by a loop bench."""
+"""Phase and gain margins of a return ratio written by a loop bench."""
 
 import argparse
 import sys
@@ -41,14 +41,13 @@ def _is_number(word):
         return False
 
 
-def phase_margin(frequency, ratio):
-    """Smallest margin over the falling 0 dB crossings of the return ratio, and its frequency.
+def falling_crossings(frequency, ratio):
+    """Phase margin and frequency at each falling 0 dB crossing of the return ratio, in frequency order.
 
     With the other loop closed, the fast loop's ratio rises through 0 dB at low frequency before it
-    falls through it near the real crossover, so rising crossings are passed over. The slow loop's
-    ratio can fall through 0 dB twice, at its crossover and again after a resonance near a few MHz,
-    so every falling crossing counts and the worst one is reported. Negative feedback has phase 0 at
-    low frequency in this convention, and the margin is 180 degrees plus the phase there.
+    falls through it near the real crossover, so rising crossings are passed over. Negative feedback
+    has phase 0 at low frequency in this convention, and the margin is 180 degrees plus the phase
+    at the crossing.
     """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
@@ -66,37 +65,64 @@ def phase_margin(frequency, ratio):
         phase_deg = np.degrees(phase[index] + share * (phase[index + 1] - phase[index]))
         # Wrapped into (-180, 180], so a loop that is positive feedback at the crossover reads negative
         readings.append(((180.0 + phase_deg + 180.0) % 360.0 - 180.0, crossover))
-    return min(readings)
+    return readings
 
 
-def gain_margin(frequency, ratio, crossover):
-    """Gain below 0 dB where the phase first reaches -180 degrees above the crossover, or None."""
+def phase_margin(frequency, ratio):
+    """Smallest margin over the falling 0 dB crossings of the return ratio, and its frequency.
+
+    The slow loop's ratio falls through 0 dB at its crossover and can rise and fall through it again
+    after a resonance near 1 to 2 MHz, so every falling crossing counts and the worst one is reported.
+    """
+    return min(falling_crossings(frequency, ratio))
+
+
+def gain_margin(frequency, ratio):
+    """Least gain margin over the -180 degree points of the return ratio, and its frequency, or None.
+
+    A -180 degree point is wherever the unwrapped phase passes through -180 + k*360 degrees, falling
+    or rising, with the phase near 0 at low frequency. Its margin is the gain below 0 dB there. Points
+    where the gain is 0 dB or more are left out, so a loop whose phase reaches -180 degrees only
+    inside a 0 dB region, or never, has no gain margin.
+    """
     frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    gain = 20 * np.log10(np.abs(ratio))
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     phase -= 360 * np.round(phase[0] / 360)
-    gain = 20 * np.log10(np.abs(ratio))
-    for index in np.nonzero(frequency[:-1] >= crossover)[0]:
-        if phase[index] > -180 >= phase[index + 1]:
-            share = (phase[index] + 180) / (phase[index] - phase[index + 1])
-            return -(gain[index] + share * (gain[index + 1] - gain[index]))
-    return None
+
+    # turn steps by one wherever the phase passes -180 + k*360
+    turn = np.floor((phase + 180) / 360)
+    readings = []
+    for index in np.nonzero(turn[:-1] != turn[1:])[0]:
+        target = 360 * max(turn[index], turn[index + 1]) - 180
+        share = (target - phase[index]) / (phase[index + 1] - phase[index])
+        below = -(gain[index] + share * (gain[index + 1] - gain[index]))
+        if below > 0:
+            logs = np.log10(frequency[index:index + 2])
+            readings.append((below, 10 ** (logs[0] + share * (logs[1] - logs[0]))))
+    return min(readings, default=None)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print pm_deg, ugf_hz and gm_db of a return ratio file.")
+    parser = argparse.ArgumentParser(description="Print the phase and gain margins of a return ratio file.")
     parser.add_argument("path")
     args = parser.parse_args(argv)
     try:
         frequency, ratio = read_return_ratio(args.path)
-        margin, crossover = phase_margin(frequency, ratio)
+        readings = falling_crossings(frequency, ratio)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"pm_deg = {margin:.6g}")
-    print(f"ugf_hz = {crossover:.6g}")
-    below = gain_margin(frequency, ratio, crossover)
-    if below is not None:
-        print(f"gm_db = {below:.6g}")
+    print(f"pm_deg = {min(readings)[0]:.6g}")
+    print(f"pm_first_deg = {readings[0][0]:.6g}")
+    print(f"ugf_hz = {readings[0][1]:.6g}")
+    print(f"ugf_last_hz = {readings[-1][1]:.6g}")
+    print(f"crossings = {len(readings)}")
+    least = gain_margin(frequency, ratio)
+    if least is not None:
+        print(f"gm_db = {least[0]:.6g}")
+        print(f"gm_hz = {least[1]:.6g}")
     return 0
 
 

@@ -21,7 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from northrail.loopgain import MeasurementError, phase_margin, read_return_ratio  # noqa: E402
+from northrail.loopgain import MeasurementError, falling_crossings, gain_margin, read_return_ratio  # noqa: E402
 
 CONFIG = "signoff/north_rail.toml"
 CORNERS = ["typical", "slow", "fast"]
@@ -234,14 +234,20 @@ def plot_load_step(runs, path, source):
     return finish(figure, axes.flat, path, source)
 
 
+def hertz(value):
+    return f"{value / 1e6:.2g} MHz" if value >= 1e6 else f"{value / 1e3:.0f} kHz"
+
+
 def plot_loop(runs, path, source):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     lowest = -360
     for run in runs:
         frequency, ratio = read_return_ratio(run.file(f"{run.bench}.txt"))
-        margin, crossover = phase_margin(frequency, ratio)
+        readings = falling_crossings(frequency, ratio)
+        margin, crossover = readings[0]
+        least = gain_margin(frequency, ratio)
 
-        # Each curve is moved by whole turns so that it crosses 0 dB at its margin above -180 degrees
+        # Each curve is moved by whole turns so that it crosses 0 dB first at its margin above -180 degrees
         phase = np.degrees(np.unwrap(np.angle(ratio)))
         at_crossover = np.interp(np.log10(crossover), np.log10(frequency), phase)
         phase -= 360 * np.round((at_crossover - (margin - 180)) / 360)
@@ -250,10 +256,19 @@ def plot_loop(runs, path, source):
         lowest = min(lowest, 90 * np.floor(phase[gain > -20].min() / 90))
 
         colour = COLOURS[run.corner]
-        label = f"{run.corner}, {margin:.1f} deg at {crossover / 1e3:.0f} kHz"
+        label = f"{run.corner}, {margin:.1f} deg at {hertz(crossover)}"
+        if least is not None:
+            label += f", {least[0]:.1f} dB at {hertz(least[1])}"
         gain_axis.semilogx(frequency, gain, color=colour, linewidth=1, label=label)
         phase_axis.semilogx(frequency, phase, color=colour, linewidth=1)
-        phase_axis.plot([crossover], [margin - 180], "o", color=colour, markersize=3)
+
+        # dots at the falling 0 dB crossings, triangles at the least gain margin
+        for _, where in readings:
+            phase_axis.plot([where], [np.interp(np.log10(where), np.log10(frequency), phase)], "o", color=colour, markersize=3)
+        if least is not None:
+            at = np.interp(np.log10(least[1]), np.log10(frequency), phase)
+            gain_axis.plot([least[1]], [-least[0]], "v", color=colour, markersize=4)
+            phase_axis.plot([least[1]], [360 * np.round((at + 180) / 360) - 180], "v", color=colour, markersize=4)
     gain_axis.axhline(0, color="black", linewidth=0.6)
     phase_axis.axhline(-180, color="black", linewidth=0.6)
     # Phase is shown down to where the gain has fallen 20 dB below unity
@@ -262,7 +277,7 @@ def plot_loop(runs, path, source):
     gain_axis.set_ylabel("loop gain (dB)")
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
-    gain_axis.legend(fontsize=7, title="phase margin", title_fontsize=7)
+    gain_axis.legend(fontsize=7, title="phase margin at crossover, least gain margin", title_fontsize=7)
     return finish(figure, (gain_axis, phase_axis), path, source)
 
 

@@ -125,6 +125,13 @@ Return ratio of the fast loop at 500 uA and 100 pF, slow loop closed, at the thr
 Return ratio of the slow loop at 500 uA and 100 pF, fast loop closed, at the three corners
 (signoff sim loop_slow, run of 2026-12-25).
 
+The slow loop's return ratio has a second 0 dB region near 1 to 2 MHz (the OTA's failure notes
+explain it), so the loop benches print the phase margin at the first crossover (pm_first_deg) and
+the least gain margin over every -180 degree point (gm_db) beside the worst margin (pm_deg) that
+the rows judge. In a run of signoff sim loop_slow (fast corner, 100 pF, 50 uA, schematic, run of
+2026-12-25) they are 75.8 degrees at 88.8 kHz, 7.9 dB at 441 kHz and 62.4 degrees at the second
+crossing, 2.24 MHz.
+
 ![Supply rejection](datasheet/psr.png)
 
 Supply rejection at 500 uA against frequency at 1.25 and 1.5 V with each corner's process and

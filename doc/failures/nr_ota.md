@@ -230,3 +230,22 @@ figures that were run held their rows. We did not keep it. After the deep return
 That is a brown-out of the rail that the row does not judge, and the release is a new function
 of the OTA that has had no review of its own, no layout and no extracted run. The restart row
 stays open with the figure of the drawn core.
+
+## Slow-loop resonance near 1 to 2 MHz
+
+At the fast corner with 100 pF and 50 uA the slow loop crosses over at 88.8 kHz, then rises through
+0 dB again and falls through it a second time at 2.24 MHz (signoff sim loop_slow, schematic, run of
+2026-12-25). We split that loop with an AC source in series at the OTA output, in a private copy of
+the loop_slow deck at the same point and on the same schematic netlist. The fast loop's closed
+transfer from vset to vout does not peak (at most -0.06 dB, and -3 dB at 1.78 MHz), while the OTA's
+transfer from fb to its output rises from -2.0 dB at 600 kHz to +19.5 dB at 1.78 MHz, with first
+and cas2 peaking at the same frequency. The OTA alone in the setting of bench/ota_supply.spice
+(fast corner, 27 fF on vset as in the regulator, schematic) peaks at +5.2 dB at 1.41 MHz with a
+1 uA bias and at +6.2 dB at 1.88 MHz with 1.5 uA. The regulator's nbias (0.616 V) matches about
+1.4 uA in that bench's diode, so the frequency is that of the inner loop through Cc, but the height
+is not the OTA's own. In the regulator nbias carries the signal at -9.5 dB of vset near 1.3 MHz,
+because the overshoot detector of nr_fast couples vout through its 1.6 pF into its 28 kOhm resistor
+to nbias. With only that resistor returned to a buffered, low-passed copy of nbias, nbias falls to
+-65 dB of vset and the loop's peak at 1.78 MHz falls from +8.7 dB to -5.4 dB, so no second 0 dB
+region is left (series-source ratio, same corner and netlist, diagnostic run of 2026-12-25). No
+change to nr_fast has been made or run with the other benches.
