@@ -18,6 +18,11 @@ let fine_top = vdd_knee+0.02
 let fine_bottom = vdd_knee-0.02
 set limit_v = "$&limit"
 print vout_top vdd_knee
+
+* Below 1.125 V the OTA is held and the keeper alone sets vset
+meas dc vout_held find v(vout) at=1.1
+let held_error_mv = 1000*abs(vout_held-vout_top)
+print vout_held held_error_mv
 dc vsup $&fine_top $&fine_bottom -2m
 meas dc vdd_drop find v(vdd) when v(vout)=$limit_v cross=1
 let dropout_mv = 1000*(vdd_drop-$limit_v)

@@ -11,7 +11,7 @@ XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
-Xota vdd 0 vref fb vset nbias vdd nr_ota
+Xota vdd 0 vref fb vset nbias vdd 0 vdd nr_ota
 Cgate vset 0 300f
 
 * loop break

@@ -20,5 +20,10 @@ meas tran peak_v max v(vout) from=0 to=200u
 meas tran peak_shallow_v max v(vout) from=30u to=90u
 meas tran peak_deep_v max v(vout) from=110u to=200u
 meas tran recovered_v find v(vout) at=199.9u
-print before_v peak_v peak_shallow_v peak_deep_v recovered_v
+
+* The rail must not sag below its level in the deep dip once the cell is back
+meas tran in_dip_v find v(vout) at=111.9u
+meas tran after_dip_v min v(vout) from=112u to=200u
+let floor_mv = 1000*(after_dip_v-in_dip_v)
+print before_v peak_v peak_shallow_v peak_deep_v recovered_v in_dip_v after_dip_v floor_mv
 .endc

@@ -16,7 +16,9 @@ meas tran bias_v find v(xdut.xcore.xbias.rtop) at=79.9u
 let bias_mv = 1000*bias_v
 meas tran bias_on_time when v(xdut.xcore.xbias.rtop)=10m cross=1
 meas tran bias_on_vdd find v(vdd) at=bias_on_time
-print peak_v final_v bias_mv bias_on_vdd
+let outside = abs(v(vout)-final_v) gt 2m
+let startup_us = 1e6*vecmax(time*outside)
+print peak_v final_v bias_mv bias_on_vdd startup_us
 set wr_singlescale
 wrdata startup.txt v(vout) v(vdd)
 .endc

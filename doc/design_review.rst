@@ -10,7 +10,10 @@ CR-5 came out of the first runs of that change, and RUN-4 out of the headroom re
 extracted core. A proposed pair of clamps against the windup of LR-1 was reviewed before it was
 built (CR2-1 to CR2-5), and the runs that followed found RUN-5 and RUN-6. A review of the drawn core
 found R3-1 to R3-4. The change that answered R3-1 (an adaptive sink on vout) was reviewed before it
-was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). The table keeps each finding,
+was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). A
+review of the finished specification found R4-1 to R4-6. The change that answered R4-2 and the
+restart (an under-voltage freeze of the slow loop) was reviewed before it was built (SE-1 to SE-9),
+and its runs found RUN-7 and RUN-8. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -361,3 +364,133 @@ stands in ``signoff/pending``.
      - The netlist comments, DR-1 and the README were brought up to date. The architecture document
        lies outside the project and keeps its first-cut figures.
      - ``pass_dc``, ``headroom``
+   * - R4-1
+     - signoff's table says "on the schematic" for every regulator row, because nr_bias and
+       nr_divider have no layout, and there is no macro, LEF or area.
+     - Serious
+     - Not closed here. The supply events come first, so that the circuits are frozen; the next
+       work draws both leaves and assembles the macro with its LEF.
+     - every regulator row on extracted leaves, and the macro's own configuration, once drawn
+   * - R4-2
+     - Start-up, slow, code 16, 0 pF: vset waits near vss until about 17 us while vout rests near
+       0.26 V, the pass gate then swings between 0.40 and 1.15 V in bursts while vout passes 0.3 to
+       0.9 V, and the rail is within 2 mV only 55.4 us after the ramp began.
+     - Serious
+     - Causes, from runs with the OTA's nodes saved: the OTA's cascode bias (pbias, about 3 pF
+       towards vdd, pulled down by 0.21 uA) settled about 8 us after the bias started, and until
+       then both input cascodes were off and XM7 pulled vset to vss; the fast stage's NMOS pair
+       conducts only from about 0.55 V at ss and 0 C, so with vset low nothing drove the gate;
+       and the two spike paths fire in turn while the main loop has little gain at low vout, which
+       a run that released the pass gate at the full cell with vout at 0 repeated (gate between
+       0.6 and 1.2 V, the undershoot mirror pulsing). Fix: the OTA stays frozen until the cell
+       passes 1.125 V, the pass gate follows vset from vref from the moment the bias runs, a
+       keeper lifts vset meanwhile, and pbias lags the ramp through XCP during the start-up
+       window. New row ``startup_time``. START_FIGURES
+     - ``startup`` (rows ``startup_time``, ``startup_peak``, ``startup_final``)
+   * - R4-3
+     - OTA supply coupling -47.4 dB at the fast, 70 C, 1.15 V crossing (row -55 dB).
+     - Degrades margin
+     - XM6 W 120 L 6 and XCX 1.75 times larger, as the nr_ota notes proposed, run with start-up,
+       restart and loops, nr_ota redrawn. CROSSING_FIGURES
+     - ``ota_supply`` (row ``ota_supply_coupling``), ``make crossings``
+   * - R4-4
+     - The slow loop's printed ugf_hz is its second crossing (2.04 MHz at fast, 100 pF, 50 uA,
+       against a crossover of 84 kHz), and its least gain margin (8.1 dB) is shown nowhere.
+     - Misleading figure
+     - ``northrail.loopgain`` prints the first crossover (ugf_hz) with its margin (pm_first_deg),
+       the last crossover, the number of falling crossings and the least gain margin over every
+       -180 degree point (gm_db, gm_hz), beside the worst margin that the rows judge. The
+       resonance takes its frequency from the OTA's inner loop through Cc and its height from
+       vout coupling into nbias through the overshoot detector's bias resistor (nr_ota notes).
+       LOOP_FIGURES
+     - ``tests/test_loopgain.py``, ``loop_slow``, ``loop_fast``, the datasheet's loop plots
+   * - R4-5
+     - The planted-fault patches sit in ``tests/faults/``.
+     - Minor
+     - Moved to ``tests/cases/`` with the other test inputs that the project writes.
+     - every ``[[fault]]`` entry
+   * - R4-6
+     - ``make`` on a fresh clone stops on every row: the default target does not draw the layout
+       that the configuration lists.
+     - Serious for a new user
+     - The default target draws the core first, and the README opens with the two commands.
+       MAKE_FIGURES
+     - ``make`` on a fresh clone
+   * - SE-1
+     - The proposal parked vset at vref for the release; the review expected the fast stage to stay
+       off until vset passed about 0.65 V at ss and 0 C and the start-up to take 36 us.
+     - Serious
+     - The slow corner's start-up with the OTA's nodes saved showed the fast stage following vset
+       at 0.55 V (vout 0.548 V) and the stall coming from the cascode bias instead (R4-2). The
+       keeper now carries vset up from vref while the OTA is frozen, and XCP readies the cascode
+       bias, so the OTA is released close to its target.
+     - ``startup`` (row ``startup_time``) at every corner
+   * - SE-2
+     - Code 31, slow, 500 uA: the gate reaches its floor below about 1.077 V, so a threshold of
+       1.067 V left a band in which the OTA winds up with the detector idle.
+     - Serious
+     - The threshold is 1.125 V (8/15 of vdd against vref), above every dropout inside the range and
+       25 mV below it. The 1.1 V dip now trips the detector at every corner.
+     - ``restart`` at every point, and a DC sweep of the schematic (1.118 to 1.123 V at the three
+       corners, run of 2026-12-25)
+   * - SE-3
+     - In the 0.9 V dip vset sits above the cell, and XM6, the park switch and the keeper's output
+       device conduct backwards, so vset is not frozen there.
+     - Serious
+     - Accepted, since it does no harm: vset follows the cell down, vout rises with the returning
+       cell only as far as vset, and the OTA lifts vset once released. The rail never falls below
+       its level in the dip, which a new row checks, and never overshoots.
+     - ``restart`` (rows ``restart_peak``, ``restart_floor``)
+   * - SE-4
+     - A 20 nA keeper cannot hold vset against the leakage at ff and 70 C (about 10 nA).
+     - Degrades margin
+     - The keeper runs at 1 uA, switched on only while the OTA is frozen, so it costs no quiescent
+       current.
+     - ``dropout`` (row ``held_regulation``)
+   * - SE-5
+     - The DC dropout sweep passes the threshold, so below it the keeper, not the OTA, holds the
+       output, and its error or headroom sets the dropout figure.
+     - Degrades margin
+     - Confirmed. The keeper's error at 1.1 V is about 6 mV (schematic), but its output device runs
+       out of room near 1.04 V, so the dropout at 500 uA is now set there. DROPOUT_FIGURES The row
+       ``held_regulation`` holds the keeper within the 10 mV that defines dropout at 1.1 V.
+     - ``dropout`` (rows ``dropout``, ``held_regulation``)
+   * - SE-6
+     - The regulator's operating point failed at the slow corner.
+     - Serious
+     - The first keeper was always on, and two integrators on vset, each with its own offset, have
+       no common balance. The keeper now runs only while the OTA is frozen, and every deck converges.
+     - every regulator bench at the slow corner
+   * - SE-7
+     - A 2.6 MOhm detector divider is about 8,100 squares of res_high_po.
+     - Degrades margin
+     - The divider is 1.2 MOhm (15 units of W 0.35 L 85, about 1.1 uA at 1.3 V). res_xhigh_po stays
+       unused, because it loses its temperature coefficient in ngspice and can give a false
+       operating point.
+     - ``quiescent``, and the bias layout in the next work
+   * - SE-8
+     - uv could start deasserted at power-on, and an lvt pull-up could leak past the starved
+       pull-down when fast and hot, so that low never released.
+     - Degrades margin
+     - low's capacitor returns to vdd, its pull-up is regular Vt, and two inverters square the
+       comparator's output first (RUN-7).
+     - ``startup`` and ``restart`` at the fast corner
+   * - SE-9
+     - vref drives more than one gate, against the port table.
+     - Minor
+     - The port table and the datasheet say what vref drives.
+     - the README's port table
+   * - RUN-7
+     - The first release stage drove a starved pull-down straight from the comparator, so the trip
+       point moved to 1.127 V at the fast corner (the comparator's own crossing 1.058 V) and the
+       1.1 V dip tripped there only.
+     - Serious
+     - Two inverters square the comparator's output before the release delay.
+     - ``restart`` at every corner
+   * - RUN-8
+     - A start-up aid on pbias either left cas1 high on XCD after it ended, so that the OTA could not
+       see fb pass vref for about 3 us (start-up peak 1.059 V at typical), or, left connected, held
+       pbias up on a falling cell (restart 1.055 V at fast).
+     - Serious
+     - XCP, switched in by the start-up window only. The attempts are in the nr_ota notes.
+     - ``startup``, ``restart``

@@ -1,6 +1,6 @@
 * nr_fast: current-mirror OTA driving the pass gate
 
-.subckt nr_fast vdd vss vset vsense vout gate nbias
+.subckt nr_fast vdd vss vset vsense vout gate nbias held run
 
 * tail, fixed part
 * half a unit of nbias, 0.5 uA, so that the stage still works with the pass device off
@@ -89,6 +89,8 @@ xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as
 * Regular Vt, 1 to 48. An lvt mirror leaks 2 to 3 uA into the gate at rest when fast and hot, more
 * than the stage sinks at no load, and the regulator then latches off.
 xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off while the OTA is held, as xkick_dn_off
+xkick_up_off kick_up_d run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 48 units of xkick_up_diode
 xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
 
@@ -99,8 +101,22 @@ xdet_dn_cap kick_dn vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xdet_dn_bias pref kick_dn vss sky130_fd_pr__res_high_po w=0.35 l=300
 * two units of the pref diode, 1 uA at rest
 xdet_dn kick_dn_d kick_dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-* three half units of nbias, 1.5 uA
-xoffset_dn kick_dn_d nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* A rising cell lifts the detector's source at once while its gate lags through the bias RC, and
+* the path fired on every return of the cell. The offset therefore comes from a replica detector
+* whose capacitor sits on vss, so a supply ramp raises both alike and only a dip of vout fires.
+xrep_dn_cap kick_rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* as xdet_dn_bias
+xrep_dn_bias pref kick_rep vss sky130_fd_pr__res_high_po w=0.35 l=300
+* matched to xdet_dn
+xrep_dn rep_d kick_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* two half units of nbias as a diode, 1 uA
+xrep_diode rep_d rep_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* three half units, 1.5 times the replica
+xoffset_dn kick_dn_d rep_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* While the OTA is held both spike paths are kept off. At start-up, with vout low and the stage's own
+* gain small, they fired in turn and rang with the fast loop (gate between 0.45 and 1.15 V at slow,
+* 0 pF, extracted).
+xkick_dn_off kick_dn_d held vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The mirror gate starts from vss at every kick, so it is short: 16 units at L 0.15 charge about
 * ten times faster than 48 at L 0.5, and the undershoot at 100 pF fell by 10 mV.
 xkick_dn_diode kick_dn_d kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 * nr_ota: slow-loop amplifier, two-stage with Cc returned to a cascode source
 
-.subckt nr_ota vdd vss vref fb vset nbias run
+.subckt nr_ota vdd vss vref fb vset nbias run start pull_on
 
 * input pair
 * gm/ID 26 at 0.47 uA, 48 um2 a device for flicker noise and offset
@@ -31,10 +31,14 @@ XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XM5B tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage
-* 0.025 uA/um, Vdsat 46 mV so vset reaches 1.05 V at the slow corner with 54 mV to spare
-XM6 vset first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+* weak inversion, so vset reaches 1.05 V at the slow corner. L 6 needs more Vsg than L 4, which
+* lowers first and gives XM4C room at ff, 70 C and 1.15 V, where it sat 25 mV from triode.
+XM6 vset first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 * unit mirror of nbias, 1 uA load
-XM7 vset nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 pull nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Opens XM7 while the OTA is held. Its 1 uA would take vset (21 pF) down about 1 V in a 20 us dip.
+* Regular Vt for low leakage when fast and hot.
+XM7S vset pull_on pull vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
 * 0.21 of the unit, sets the PMOS bias current
@@ -59,14 +63,23 @@ XCD cas1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * start-up the slow loop rang between 0.45 and 1.27 V. 1 pF stops it. More took fast-loop margin.
 XCL vset vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * Cancels the ripple current that the gate capacitance of XM6 draws from first.
-* About 15 fF, tuned at the slow corner.
-XCX mirror vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+* About 25 fF, tuned at the slow corner for the L 6 output device.
+XCX mirror vss sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
 
-* hold
-* While the bias holds the regulator, the output device is turned off, so that vset rests on
-* the hold switch and the first stage does not integrate. A switch on vset alone loses against
-* the output device, which the first stage drives fully on while vout is low. L 4 keeps its
-* leakage into first, an offset at the input, near 1 nA when fast and hot.
-XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold and freeze
+* While run is low (the bias starting, or the cell below 1.125 V) first is pinned to vdd, so that
+* XM6 is off and first cannot wind down while vout can't follow, and XM7S opens XM7. A switch on
+* vset alone loses against the output device, which the first stage drives fully on while vout is
+* low. At W 1 L 4 first sat 0.13 V under a 0.9 V cell and XM6 drained vset backwards into it.
+XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pbias start-up
+* The cascode gates on pbias hold about 3 pF, mostly to vdd, so pbias rises with the supply, and
+* XM8's 0.21 uA took 8 us to pull it down once the bias ran, after the OTA had been released.
+* During the start-up window XCP makes pbias lag the ramp, which turns XM9 on with it. XCP is cut
+* off afterwards, because on a falling cell it held pbias up and starved the cascodes.
+* 3.2 pF
+XCP pbias_start vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCPS pbias start pbias_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends nr_ota

@@ -347,7 +347,7 @@ def draw_pass():
 def draw_fast():
     nets = ["vss", "vdd", "vset", "vsense", "vout", "gate", "nbias", "tail", "sense_load", "set_load", "fold",
             "replica", "adapt", "pref", "track", "nz", "comp", "kick_up", "kick_up_d", "kick_dn", "kick_dn_d",
-            "sink_ref", "sink_gate", "sink_drain"]
+            "sink_ref", "sink_gate", "sink_drain", "kick_rep", "rep_d", "held", "run"]
     left = 65000
     d = Drawing("nr_fast", {net: left + k * CHANNEL for k, net in enumerate(nets)})
     x = left + len(nets) * CHANNEL + 1000
@@ -357,6 +357,7 @@ def draw_fast():
     mim(d, 1000, 58300, 28300, 28300, "kick_up", "vout")
     mim(d, 1000, 90900, 20000, 20000, "kick_dn", "vout")
     mim(d, 1000, 115200, 45000, 45000, "sink_gate", "vss")
+    mim(d, 1000, 164600, 20000, 20000, "kick_rep", "vss")
 
     # spike path resistors below the devices
     # The 300 um body folds into ten, which brings both its ends to the bottom, so
@@ -376,26 +377,31 @@ def draw_fast():
     first, last = resistor(d, x + 19000, 5500, 530000, 20)
     pad("sink_ref", first[0], first[1] + 480)
     pad("sink_gate", last[0], last[1] - 220)
+    # the replica detector's bias, a copy of the 300 um body, with its pads below all the others
+    first, last = resistor(d, x + 48500, 2500, 300000, 10)
+    pad("pref", first[0], first[1] + 480)
+    pad("kick_rep", last[0], last[1] - 220)
 
     # NMOS: input pair, fold mirror, undershoot mirror, then the long-channel mirrors
     pair = interleave("ABBA", {"A": ("vsense", "sense_load"), "B": ("vset", "set_load")}, "tail")
     fold = interleave("AB", {"A": ("fold", "fold"), "B": ("fold", "gate")}, "vss")
-    kick_down = interleave("D" + "K" * 16, {"D": ("kick_dn_d", "kick_dn_d"), "K": ("kick_dn_d", "gate")}, "vss")
+    kick_down = interleave("HD" + "K" * 16, {"H": ("held", "kick_dn_d"), "D": ("kick_dn_d", "kick_dn_d"),
+                                              "K": ("kick_dn_d", "gate")}, "vss", start="source")
     tail = interleave("ATTTT", {"A": ("adapt", "adapt"), "T": ("adapt", "tail")}, "vss")
     track = interleave("NT", {"N": ("track", "nz"), "T": ("track", "track")}, "vss")
-    units_of_nbias = interleave("XPPOOO", {"X": ("nbias", "tail"), "P": ("nbias", "pref"),
-                                           "O": ("nbias", "kick_dn_d")}, "vss")
+    units_of_nbias = interleave("XPPOORRO", {"X": ("nbias", "tail"), "P": ("nbias", "pref"),
+                                             "O": ("rep_d", "kick_dn_d"), "R": ("rep_d", "rep_d")}, "vss")
     detector = interleave("DD", {"D": ("kick_up", "kick_up_d")}, "vss")
     nmos = [
         ("nfet_01v8", islands_of(pair, 5000, 500) + islands_of(fold, 5000, 1000) + [chain(1000, 150, kick_down)]
          + [chain(8000, 500, [("sink_drain", ["sink_drain", "vss"])])],
-         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d", "sink_drain"],
+         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d", "sink_drain", "held"],
          ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d", "sink_drain"]),
         ("nfet_01v8", [chain(2000, 2000, tail), chain(2000, 2000, track),
                        chain(2000, 2000, [("nbias", ["vss", "sink_ref"])]), chain(1000, 2000, units_of_nbias),
                        chain(1000, 2000, detector)],
-         ["adapt", "track", "nbias", "kick_up"],
-         ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d"]),
+         ["adapt", "track", "nbias", "kick_up", "rep_d"],
+         ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d", "rep_d"]),
     ]
 
     # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, the adaptive sink, replicas
@@ -403,30 +409,31 @@ def draw_fast():
     loads = interleave("UFFUUAABBFFUUF", {"U": ("sense_load", "gate"), "F": ("set_load", "fold"),
                                           "A": ("sense_load", "sense_load"), "B": ("set_load", "set_load")}, "vdd")
     limit = interleave("LLLL", {"L": ("pref", "adapt")}, "replica")
-    units_of_pref = interleave("OOOPPDD", {"O": ("pref", "kick_up_d"), "P": ("pref", "pref"),
-                                           "D": ("kick_dn", "kick_dn_d")}, "vdd")
+    units_of_pref = interleave("OOOPPDDRR", {"O": ("pref", "kick_up_d"), "P": ("pref", "pref"),
+                                             "D": ("kick_dn", "kick_dn_d"), "R": ("kick_rep", "rep_d")}, "vdd")
     null = interleave("X" * 16, {"X": ("nz", "comp")}, "vout")
     null_diode = interleave("DDDD", {"D": ("nz", "nz")}, "vout")
     sink = interleave("R" + "S" * 18, {"R": ("sink_ref", "sink_ref"), "S": ("sink_gate", "sink_drain")}, "vout")
     replicas = interleave("RRZ", {"R": ("gate", "replica"), "Z": ("gate", "track")}, "vdd", start="source")
-    kick_up = interleave("D" + "K" * 48, {"D": ("kick_up_d", "kick_up_d"), "K": ("kick_up_d", "gate")}, "vdd")
+    kick_up = interleave("RD" + "K" * 48, {"R": ("run", "kick_up_d"), "D": ("kick_up_d", "kick_up_d"),
+                                            "K": ("kick_up_d", "gate")}, "vdd", start="source")
     pmos = [
         ("pfet_01v8_lvt", islands_of(loads, 2000, 1000), ["sense_load", "set_load", "gate", "fold"],
          ["vdd", "gate", "fold", "sense_load", "set_load"]),
         ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(6000, 1000, null),
                            chain(4000, 1000, null_diode)],
-         ["pref", "kick_dn", "nz"],
-         ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz"]),
+         ["pref", "kick_dn", "nz", "kick_rep"],
+         ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz", "rep_d"]),
         ("pfet_01v8_lvt", [chain(5000, 1000, sink)], ["sink_ref", "sink_gate"], ["vout", "sink_ref", "sink_drain"]),
-        ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d"],
+        ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d", "run"],
          ["replica", "vdd", "track", "kick_up_d", "gate"]),
     ]
-    return stage(d, x, 40000, nmos, pmos, {"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias"})
+    return stage(d, x, 40000, nmos, pmos, {"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias", "held", "run"})
 
 
 def draw_ota():
-    nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "run", "tail", "cas1", "cas2", "mirror", "first",
-            "vcas", "sink", "pbias", "load1", "load2"]
+    nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "run", "start", "tail", "cas1", "cas2", "mirror", "first",
+            "vcas", "sink", "pbias", "load1", "load2", "pull", "pbias_start", "pull_on"]
     side = 100000
     left = side + 5000
     d = Drawing("nr_ota", {net: left + k * CHANNEL for k, net in enumerate(nets)})
@@ -435,21 +442,23 @@ def draw_ota():
     # MIM capacitors, stacked at the left
     mim(d, 1000, 4000, side, side, "vset", "cas2")
     mim(d, 1000, side + 8500, side, side, "cas1", "vss")
-    mim(d, 1000, 2 * side + 13000, 2590, 2590, "mirror", "vss")
+    mim(d, 1000, 2 * side + 13000, 3430, 3430, "mirror", "vss")
     mim(d, 1000, 2 * side + 24100, 22360, 22360, "vset", "vss")
+    mim(d, 1000, 2 * side + 50000, 40000, 40000, "pbias_start", "vss")
 
     # NMOS: unit mirrors of nbias with the tail diode, input pair, input cascodes
-    mirrors = [("vset", ["vset", "vset"]), ("nbias", ["vset", "vss"]), ("nbias", ["vss", "tail"]),
+    mirrors = [("pull", ["pull", "pull"]), ("nbias", ["pull", "vss"]), ("nbias", ["vss", "tail"]),
                ("vcas", ["tail", "vcas"]), ("vcas", ["vcas", "vcas"])]
     small = [("tail", ["tail", "tail"]), ("nbias", ["tail", "vss"]), ("nbias", ["vss", "sink"]), ("sink", ["sink", "sink"])]
     pair = units("ABBA", ("fb", "tail", "cas1"), ("vref", "tail", "cas2"))
     cascodes = units("ABBABAAB", ("vcas", "cas1", "mirror"), ("vcas", "cas2", "first"))
     nmos = [
-        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small)],
-         ["nbias", "vcas", "vset", "tail", "sink"], ["vset", "vss", "tail", "vcas", "sink"]),
+        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small), chain(1000, 500, [("pull_on", ["pull", "vset"])])],
+         ["nbias", "vcas", "pull", "tail", "sink", "pull_on"], ["pull", "vss", "tail", "vcas", "sink", "vset"]),
         ("nfet_01v8_lvt", islands_of(pair, 6000, 2000), ["fb", "vref", "tail"], ["tail", "cas1", "cas2"]),
-        ("nfet_01v8_lvt", islands_of(cascodes, 4000, 4000) + [chain(2000, 1000, [("nbias", ["sink", "pbias"])])],
-         ["vcas", "cas1", "cas2", "nbias"], ["cas1", "cas2", "mirror", "first", "sink", "pbias"]),
+        ("nfet_01v8_lvt", islands_of(cascodes, 4000, 4000) + [chain(2000, 1000, [("nbias", ["sink", "pbias"])]),
+                                                            chain(2000, 500, [("start", ["pbias", "pbias_start"])])],
+         ["vcas", "cas1", "cas2", "nbias", "start"], ["cas1", "cas2", "mirror", "first", "sink", "pbias", "pbias_start"]),
     ]
 
     # PMOS: mirror, its cascodes, then the output device with its hold switch and the cascode bias pair
@@ -458,12 +467,12 @@ def draw_ota():
     pmos = [
         ("pfet_01v8_lvt", islands_of(mirror, 9000, 4000), ["mirror", "vdd"], ["vdd", "load1", "load2"]),
         ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
-        ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 8 + ["vdd"]]], 10000, 4000)
-         + [chain(1000, 4000, [("run", ["first", "vdd"])])]
+        ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 6 + ["vdd"]]], 10000, 6000)
+         + [chain(4000, 1000, [("run", ["first", "vdd"])])]
          + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
          ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
     ]
-    return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run"})
+    return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run", "start", "pull_on"})
 
 
 def main(folder="build/gds"):

@@ -11,12 +11,16 @@ LOAD = "500u"
 # their nets, since an extracted cell numbers its devices afresh.
 SWITCHING_CELLS = ("nr_divider",)
 IN_TRIODE = {
-    # hold switches of the start-up
-    ("nr_bias", "run", frozenset(("gate", "vdd"))),
+    # hold switches of the start-up, and the OTA's pull-down switch
+    ("nr_bias", "ready", frozenset(("gate", "vdd"))),
     ("nr_bias", "hold", frozenset(("vset", "vref"))),
+    ("nr_bias", "ready", frozenset(("vset", "vref"))),
+    ("nr_ota", "pull_on", frozenset(("vset", "pull"))),
+    # under-voltage comparator's output device, at the rail while the cell is in range
+    ("nr_bias", "cmp_mirror", frozenset(("cmp", "vdd"))),
     # spike-path offset sources, which carry more than their detectors at rest
     ("nr_fast", "pref", frozenset(("kick_up_d", "vdd"))),
-    ("nr_fast", "nbias", frozenset(("kick_dn_d", "vss"))),
+    ("nr_fast", "rep_d", frozenset(("kick_dn_d", "vss"))),
     # pass-device copy, held at the limiter's current above light load
     ("nr_fast", "gate", frozenset(("replica", "vdd"))),
 }

@@ -31,7 +31,10 @@ LINES = [
     ("Quiescent current", "quiescent", "no load, typical corner", "at most 35 uA", "extracted core", "max"),
     ("Output noise, 100 Hz to 10 kHz", "output_noise", "50 and 500 uA, reference excluded", "at most 30 uVrms", "extracted core, .noise", "max"),
     ("Start-up peak", "startup_peak", "10 us ramp, codes 16 and 31, 0 and 100 pF", "at most 1.05 V", "extracted core", "max"),
+    ("Start-up time to 2 mV", "startup_time", "from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF", "at most 30 us", "extracted core", "max"),
     ("Restart peak", "restart_peak", "cell dips to 1.1 and 0.9 V, 50 uA", "at most 1.05 V", "extracted core", "max"),
+    ("Output after the 0.9 V dip, over its level in the dip", "restart_floor", "lowest after the return, 50 uA", "at least 0 mV", "extracted core", "min"),
+    ("Output held below the under-voltage threshold", "held_regulation", "1.1 V against 1.5 V, 500 uA, slow corner", "at most 10 mV", "extracted core", "max"),
     ("Model against transistors", "model_agreement", "32 codes, 50 and 500 uA", "at most 1.5 mV", "model and extracted core", "max"),
     ("Model noise over .noise", "model_noise_ratio", "code 16, 50 and 500 uA", "0.8 to 1.25", "model and extracted core", "max"),
 ]

@@ -59,9 +59,9 @@ day drew the same cells from the same script and checked them.
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
 | nr_pass | pfet_01v8, L 0.15 um, 0.64 mm in eight instances | load + 21 uA |
-| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor (5 pF) to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, capacitively coupled spike paths in both directions, and the adaptive 16 uA minimum-load sink on vout | about 8 uA at no load, with 17 uA for the sink |
-| nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, 1 pF from vset to vss against start-up ringing, output device switched off during the hold | 2.4 uA |
-| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref) | 2 uA |
+| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor (5 pF) to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, capacitively coupled spike paths in both directions (the undershoot path's offset taken from a replica detector, so that a rising cell does not fire it), and the adaptive 16 uA minimum-load sink on vout | about 9 uA at no load, with 17 uA for the sink |
+| nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, 1 pF from vset to vss against start-up ringing, output stage frozen while run is low (first pinned to vdd, the pull-down opened), a capacitor that lets the cascode bias follow the start-up ramp | 2.4 uA |
+| nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref), an under-voltage detector at 1.125 V (res_high_po divider against vref, released about 1.3 us after the cell returns), and a small keeper OTA that holds the slow loop while the OTA is frozen | 3.2 uA |
 | nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
 
 ## Ports
@@ -70,12 +70,29 @@ day drew the same cells from the same script and checked them.
 |---|---|---|---|
 | vdd | supply | 1.15 to 1.5 V | zinc-air cell |
 | vss | ground | 0 V | |
-| vref | input | 0.6 V | drives one OTA gate only |
+| vref | input | 0.6 V | drives the gates of the OTA, its keeper and the under-voltage comparator, and charges vset through the park switches while the bias starts |
 | trim0 to trim4 | input | 0 or vdd, static | trim4 is the MSB, code 16 is nominal |
 | vout | output | 0.95 V | 0 to 500 uA, 0 to 100 pF |
 
 Code k gives vout = 0.6 V x 380 / (256 - k), from 0.8906 V at code 0 to 1.0133 V at code 31,
 with steps of 3.5 to 4.5 mV.
+
+## Start-up and dips of the cell
+
+At power-up the bias core starts at 0.5 to 0.6 V of supply. Until it runs, nr_bias holds the pass
+gate at vdd and parks vset at vref, and the OTA's output stage is off. Then the pass gate is
+released and the fast stage takes vout to vset. The OTA stays frozen while the cell is below
+1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's cascode bias follows
+the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
+target. The rail is within 2 mV of its final value 13 to 26 us after the start of a 10 us ramp
+(schematic runs of the twelve start-up points).
+
+When the cell later falls below 1.125 V the same detector freezes the OTA again: its first stage is
+pinned, so it cannot wind up, and its pull-down is opened, so vset keeps its charge. The pass gate
+stays with the fast loop, so the rail runs in dropout, about 15 mV below a 0.9 V cell at 50 uA,
+instead of being switched off. When the cell returns, vout rises only as far as vset and the OTA
+resumes. The keeper holds the regulation at DC below the threshold, so a cell that stays low is
+regulated too, down to about 1.04 V at 500 uA (slow corner).
 
 ## Trim procedure
 

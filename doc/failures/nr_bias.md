@@ -72,3 +72,33 @@ the return vset had already followed vdd, so the fast stage pulled the gate down
 lift. The start-up peak at typical, 100 pF, code 31 fell from 1.085 V to 1.058 V with the first
 clamp. The clamp is not in the netlist. The start-up was later closed in the OTA (see its notes),
 and the restart stays open.
+
+## The re-armed hold, built as a freeze of the slow loop
+
+The restart is now closed by the function that the comparator above was meant to give, built so
+that the operating point keeps one solution. A res_high_po divider puts 8/15 of vdd against vref,
+so the detector trips at 1.125 V, below the range and above every dropout inside it. It has no
+hysteresis. low asserts at once and releases through a starved pull-down, about 1.3 us after the
+cell is back. While low is up the OTA is frozen (nr_ota notes), the pass gate stays with the fast
+loop, so the rail runs in dropout through the dip rather than being switched off, and a keeper
+closes the slow loop alone.
+
+Four slips were found on the way, all on the schematic:
+
+- A keeper that was always on broke the operating point at the slow corner, at 1.15 V where the
+  detector is idle. Two integrators on vset, each with its own offset, have no common balance, and
+  Newton's method found none. The keeper now runs only while low is up.
+- The first release stage drove the starved pull-down straight from the comparator, with an lvt
+  pull-up. Its switching point sat near vdd, and a DC sweep put the trip at 1.127 V at the fast
+  corner against 1.058 V for the comparator itself, so the 1.1 V dip tripped there and not at
+  typical. Two plain inverters now square the comparator's output first, and the pull-up is
+  regular Vt. The sweep then gave 1.118 to 1.123 V at the three corners.
+- At 1.066 V the threshold left a band below the dropout of code 31 at 500 uA and the slow corner
+  (about 1.077 V for the gate to reach its floor) in which the OTA still wound up. 1.125 V covers it.
+- The keeper, a 5-transistor OTA, first left vout 12.5 mV low at 1.1 V and 500 uA (slow): its
+  mirror output runs with 0.15 V across it against 0.6 V on the diode, and at L 2 that was a 10 %
+  current error. Long mirror devices and a weak-inversion pair bring it to about 6 mV (dropout
+  bench, schematic), against the 10 mV that defines dropout. Below about 1.04 V the keeper's
+  output device runs out of room and the output falls, so the dropout figure at 500 uA is now set
+  there, near 100 mV, and no longer by the pass device (54 mV before). The held_regulation row
+  checks the keeper at 1.1 V.

@@ -327,3 +327,19 @@ so xnull_sink stays saturated (65.9 mV of headroom at ss, 0 C, 1.14 V and 500 uA
 first try doubled the nulling device only. Its resistance follows the ratio of nulling device to
 diode, which had halved, so at 50 uA and 10 pF (slow) the loop crossed at 14 MHz with 36 degrees.
 Four times the width brings the ratio back to 6 and the margin there to 72.6 degrees.
+
+## The undershoot path fired on a returning cell
+
+The undershoot detector's source sits on vdd while its gate follows pref through a 0.28 MOhm
+resistor, about 0.22 us later. On the 2 us return of the cell (0.3 V/us) that lag gave the
+detector about 66 mV more Vsg, its current rose well past the 1.5 uA offset, and the 16-unit
+mirror pulled the pass gate down just as it had to rise. With vset held by an ideal source this
+alone took the deep-dip restart to 1.128 V (fast, 0 pF, code 31).
+
+The offset sink now mirrors a replica detector: the same two lvt units, biased from pref through an
+equal resistor, with its 0.8 pF on vss in place of vout. A supply ramp raises both detectors alike,
+so the offset follows and the mirror stays off, while a dip of vout still moves the real detector
+alone. In the schematic runs of the restart bench on the final netlist (with the OTA's
+under-voltage freeze of the nr_ota notes) the shallow dip peaked at 1.013 V at code 31 at every
+corner, against 1.063 to 1.068 V at the fast corner before. The replica costs 1 uA of quiescent current and its own resistor and capacitor in the
+layout. The load step, which moves vout and not vdd, keeps its rows (see the README's results).

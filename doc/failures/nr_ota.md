@@ -249,3 +249,46 @@ to nbias. With only that resistor returned to a buffered, low-passed copy of nbi
 -65 dB of vset and the loop's peak at 1.78 MHz falls from +8.7 dB to -5.4 dB, so no second 0 dB
 region is left (series-source ratio, same corner and netlist, diagnostic run of 2026-12-25). No
 change to nr_fast has been made or run with the other benches.
+
+## Start-up: the cascode bias came up last
+
+The start-up bench with the OTA's nodes saved (slow corner, 0 pF, code 16, schematic) shows why
+vset waited at vss after the hold released. pbias carries about 3 pF of cascode gates, mostly
+towards vdd, so it rises with the supply, and only XM8's 0.21 uA pulls it down to its level once
+nbias exists. That took until about 17 us. Until then vcas sat near 0.04 V, both input cascodes
+were off, first stayed at vdd and XM7 pulled vset to vss. The fast stage's pair, whose inputs were
+then both low, left the pass gate alone.
+
+We tried three ways to have the cascode bias ready before the OTA is released, and kept a fourth.
+They are schematic runs of the start-up bench at the twelve points, with the under-voltage freeze
+described below.
+
+| Attempt | Start-up peak | Start-up time |
+|---|---|---|
+| pbias pulled to vss while the bias holds | 1.013 V | 38.1 to 41.5 us at slow |
+| 0.5 uA more on pbias during the start-up window | 1.059 V at typical, 0 pF, code 16 | 29.7 us at worst |
+| 3.2 pF from pbias to vss, always | 1.035 V | 32.1 us at slow |
+| 3.2 pF from pbias to vss during the start-up window only, keeper at 1 uA | 1.013 V | 25.7 us at worst |
+
+The pull-down during the hold is too early, because the slow corner's hold releases at 0.59 V,
+below pbias's own 0.67 V of Vsg, so pbias still had to come down afterwards. The extra current
+worked, but it lifted vcas and, through XM1C, cas1. When the kick ended vcas came back down and
+left cas1 high on XCD's 20 pF. XM1C was then off, and with fb below vref nothing discharged cas1,
+so the OTA could not see fb pass vref for about 3 us and vset overshot to 1.1 V. A capacitor from
+pbias to vss makes pbias lag a rising supply, which turns XM9 on with the ramp, and the OTA was
+ready at release. Left on for good, it also held pbias up on a falling cell, starved the cascodes in
+the shallow dip and took the restart to 1.055 V (fast, code 31), so it is now switched in by the
+start-up window alone (XCPS, gate on start).
+
+## The under-voltage freeze
+
+The restart failed because first wound down while the cell was below the output, so XM6 carried
+vset up with the returning cell. While the cell is below 1.125 V (nr_bias's detector) run is low:
+XMH pins first to vdd and XM7S opens XM7. first can no longer wind, and vset keeps its charge. At
+W 1 L 4 XMH left first 0.13 V under a 0.9 V cell, and XM6 then drained vset backwards into the cell,
+so XMH is now W 4 L 1. In the deep dip vset still follows the cell down (XM6 and the park switch
+conduct backwards once vset is above the cell), which is harmless: on the return vout rises to vset
+and stops there, and the OTA, released about 1.3 us after the cell passes the threshold, lifts vset
+from that level. The rail never falls below its level in the dip, which the restart_floor row
+checks, and never overshoots. The release costs a short sag, because first must come down from vdd
+before XM6 conducts again.
