@@ -13,7 +13,7 @@ found R3-1 to R3-4. The change that answered R3-1 (an adaptive sink on vout) was
 was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). A
 review of the finished specification found R4-1 to R4-6. The change that answered R4-2 and the
 restart (an under-voltage freeze of the slow loop) was reviewed before it was built (SE-1 to SE-9),
-and its runs found RUN-7 and RUN-8. The table keeps each finding,
+and its runs found RUN-7 to RUN-9. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -136,8 +136,10 @@ stands in ``signoff/pending``.
        it, none of them in the netlist: an under-voltage comparator that re-armed the hold (it
        broke the operating point), the two clamps of CR2 as proposed (1.129 V at the fast corner),
        a limit on the OTA's output current with a gain stage (1.149 V), a clamp of the pass gate
-       against fb (1.135 V), and that clamp with a freeze of the OTA (1.206 to 1.258 V). Not
-       closed for the restart.
+       against fb (1.135 V), and that clamp with a freeze of the OTA (1.206 to 1.258 V). The
+       restart was closed later by an under-voltage freeze of the slow loop (SE-1 to SE-9).
+       In the clean-clone CI run of 2026-12-25 the restart peaks at 1.035 V at worst (fast, 100 pF,
+       code 31).
      - ``startup`` (row ``startup_peak``), ``restart`` (row ``restart_peak``)
    * - LR-2
      - No load, 100 pF: fast-loop margin 13.8 degrees (typical). A fixed nulling resistor can't
@@ -253,9 +255,10 @@ stands in ``signoff/pending``.
        undershoot mirror also turns on during the return (its gate at 0.54 V), because its
        detector's bias follows vdd about 0.22 us later than its source.
      - Serious
-     - None yet. A lockout of the undershoot path on a rising supply did not act in its run,
-       because the falling edge had left its sense node below ground, so the mirror's share of
-       the peak is not measured. Not closed.
+     - A lockout of the undershoot path on a rising supply did not act in its run, because the
+       falling edge had left its sense node below ground. Closed later: the path's offset now
+       mirrors a replica detector whose capacitor sits on vss, so a rising cell raises both alike
+       (nr_fast notes).
      - ``restart`` (row ``restart_peak``)
    * - RUN-6
      - Start-up, typical, 100 pF, code 31. The hold releases at 0.71 V of supply before the OTA
@@ -286,7 +289,8 @@ stands in ``signoff/pending``.
      - Serious
      - A windup release in the OTA with a supply-cancelled undershoot path met the row on the
        schematic (1.030 V) but left vout at 0.711 V for several us after the deep return, and was
-       not kept (``doc/failures/nr_ota.md``). Not closed: 1.119 to 1.292 V on the extracted core.
+       not kept. Closed later by the under-voltage freeze of the slow loop and a replica detector
+       for the undershoot path (SE-1 to SE-9, the nr_ota and nr_fast notes).
      - ``restart`` (row ``restart_peak``)
    * - R3-3
      - Headroom -30.9 mV: the nulling diode's sink is in triode at 500 uA, slow, 0 C, 1.14 V.
@@ -385,13 +389,16 @@ stands in ``signoff/pending``.
        0.6 and 1.2 V, the undershoot mirror pulsing). Fix: the OTA stays frozen until the cell
        passes 1.125 V, the pass gate follows vset from vref from the moment the bias runs, a
        keeper lifts vset meanwhile, and pbias lags the ramp through XCP during the start-up
-       window. New row ``startup_time``. START_FIGURES
+       window. New row ``startup_time``. In the clean-clone CI run of 2026-12-25 the rail is within
+       2 mV 12.0 to 26.7 us after the ramp starts (worst slow, 0 pF, code 31) and peaks at 1.016 V.
      - ``startup`` (rows ``startup_time``, ``startup_peak``, ``startup_final``)
    * - R4-3
      - OTA supply coupling -47.4 dB at the fast, 70 C, 1.15 V crossing (row -55 dB).
      - Degrades margin
      - XM6 W 120 L 6 and XCX 1.75 times larger, as the nr_ota notes proposed, run with start-up,
-       restart and loops, nr_ota redrawn. CROSSING_FIGURES
+       restart and loops, nr_ota redrawn. ``make crossings`` of 2026-12-25 on the redrawn OTA gives
+       -57.3 dB at worst (fast, 70 C, 1.5 V, passives high) and -71.4 dB at the crossing that
+       missed before.
      - ``ota_supply`` (row ``ota_supply_coupling``), ``make crossings``
    * - R4-4
      - The slow loop's printed ugf_hz is its second crossing (2.04 MHz at fast, 100 pF, 50 uA,
@@ -402,7 +409,9 @@ stands in ``signoff/pending``.
        -180 degree point (gm_db, gm_hz), beside the worst margin that the rows judge. The
        resonance takes its frequency from the OTA's inner loop through Cc and its height from
        vout coupling into nbias through the overshoot detector's bias resistor (nr_ota notes).
-       LOOP_FIGURES
+       In the clean-clone CI run of 2026-12-25 the least gain margins are 7.2 dB (slow loop, fast,
+       100 pF, 500 uA) and 10.2 dB (fast loop), and at the fast corner with 100 pF the slow loop
+       now crosses 0 dB once.
      - ``tests/test_loopgain.py``, ``loop_slow``, ``loop_fast``, the datasheet's loop plots
    * - R4-5
      - The planted-fault patches sit in ``tests/faults/``.
@@ -414,7 +423,8 @@ stands in ``signoff/pending``.
        that the configuration lists.
      - Serious for a new user
      - The default target draws the core first, and the README opens with the two commands.
-       MAKE_FIGURES
+       ``make`` on a fresh clone with an empty HOME on 2026-12-25 built the environment, drew the
+       core and ran the nine benches at typical to signoff's table (exit 0).
      - ``make`` on a fresh clone
    * - SE-1
      - The proposal parked vset at vref for the release; the review expected the fast stage to stay
@@ -451,8 +461,9 @@ stands in ``signoff/pending``.
      - The DC dropout sweep passes the threshold, so below it the keeper, not the OTA, holds the
        output, and its error or headroom sets the dropout figure.
      - Degrades margin
-     - Confirmed. The keeper's error at 1.1 V is about 6 mV (schematic), but its output device runs
-       out of room near 1.04 V, so the dropout at 500 uA is now set there. DROPOUT_FIGURES The row
+     - Confirmed. The keeper's error at 1.1 V is 6.4 mV (CI run), but its output device runs
+       out of room near 1.04 V, so the dropout at 500 uA is now set there: 99.9 mV against 53.8 mV before (clean-clone CI run
+       of 2026-12-25), still inside the 200 mV limit. The row
        ``held_regulation`` holds the keeper within the 10 mV that defines dropout at 1.1 V.
      - ``dropout`` (rows ``dropout``, ``held_regulation``)
    * - SE-6
@@ -494,3 +505,10 @@ stands in ``signoff/pending``.
      - Serious
      - XCP, switched in by the start-up window only. The attempts are in the nr_ota notes.
      - ``startup``, ``restart``
+   * - RUN-9
+     - The model bench's mismatch sample (OTA block and fast-loop block in one operating point) took
+       about 50 s at the slow corner once nr_bias held the detector and the keeper, and the bench
+       ran past signoff's 30-minute limit in the clean-clone CI run of 2026-12-25.
+     - Serious
+     - The two halves of each sample run apart, a few seconds each.
+     - ``model`` (rows ``model_agreement``, ``model_noise_ratio``) at every corner

@@ -116,20 +116,29 @@ def mismatch_header(header_text, seed):
     return text
 
 
-def mismatch_deck(header, netlist):
+def mismatch_deck(header, netlist, part):
+    """One mismatch sample of the OTA block, or of the fast-loop and divider blocks.
+
+    Together in one deck the operating point of the slow corner took about 50 s a sample, because
+    gmin stepping failed on the larger matrix; apart each half takes a few seconds."""
+    supply, rest = circuits().split("* OTA,", 1)
+    ota, others = rest.split("* fast loop and pass device", 1)
+    if part == "ota":
+        blocks = supply + "* OTA," + ota
+        prints = ["let ota_offset_v = v(fb_ota)-v(vref_ota)", "print ota_offset_v"]
+    else:
+        blocks = supply + "* fast loop and pass device" + others
+        prints = ["let fast_offset_v = v(vout_fast)-v(vset_fast)", "print fast_offset_v",
+                  "let divider_ratio = v(fb_divider)/v(vout_divider)", "print divider_ratio"]
+    newline = "\n"
     return f"""* north-rail model blocks, one mismatch sample
 .include "{header}"
 .include "{netlist}"
 
-{circuits()}
+{blocks}
 .control
 op
-let ota_offset_v = v(fb_ota)-v(vref_ota)
-print ota_offset_v
-let fast_offset_v = v(vout_fast)-v(vset_fast)
-print fast_offset_v
-let divider_ratio = v(fb_divider)/v(vout_divider)
-print divider_ratio
+{newline.join(prints)}
 .endc
 .end
 """
@@ -176,6 +185,9 @@ def mismatch(folder, header, netlist):
     for seed in MISMATCH_SEEDS:
         sample_header = folder / f"header_seed{seed}.spice"
         sample_header.write_text(mismatch_header(header_text, seed))
-        log = run(folder, f"blocks_seed{seed}", mismatch_deck(sample_header, netlist))
-        samples.append(values(log, ["ota_offset_v", "fast_offset_v", "divider_ratio"]))
+        ota = values(run(folder, f"blocks_seed{seed}_ota", mismatch_deck(sample_header, netlist, "ota")),
+                     ["ota_offset_v"])
+        fast = values(run(folder, f"blocks_seed{seed}_fast", mismatch_deck(sample_header, netlist, "fast")),
+                      ["fast_offset_v", "divider_ratio"])
+        samples.append({**ota, **fast})
     return samples

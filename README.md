@@ -118,7 +118,12 @@ corner and how the model's spread compares with the transistors'.
 ## Results
 
 Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
-of this design, run on 2026-12-25 after `make layout`. The pass device, the fast stage and the OTA are simulated from
+of this design with an empty HOME, run on 2026-12-25 after `make layout`. In that run the model
+bench ran past signoff's 30-minute limit, because its mismatch samples at the slow corner took
+about 50 s each, so its two model rows were not measured, and the run was stopped during the
+planted faults (the hold-switch fault was caught). The bench now runs each sample's OTA block and
+fast-loop block apart, a few seconds each, and the model rows below come from a `signoff sim ...
+model` run of that version at the three corners. No whole CI run was made on the final version. The pass device, the fast stage and the OTA are simulated from
 Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
 So every row below mixes extracted and schematic blocks, which the Netlist column calls
 "extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
@@ -127,20 +132,20 @@ their reasons.
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.030 mV (fast) | extracted core | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.98 mV (slow) | extracted core | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -5.6 to 4.3 mV | extracted core | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 61.8 mV (slow, 100 pF) | extracted core | met |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.5 mV (fast, 0 pF) | extracted core | met |
-| Undershoot, stretch (at most 40 mV) | 61.8 mV (slow, 100 pF) | extracted core | stretch missed |
-| Settling to 2 mV after either edge (at most 10 us) | 2.23 us (slow, 100 pF) | extracted core | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 56.2 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 66.9 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Dropout at 500 uA, slow corner (at most 200 mV) | 53.8 mV | extracted core | met |
-| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 74.4 dB (slow, 1.25 V) | extracted core | met |
-| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 31.3 uA | extracted core | met; stretch missed |
+| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.298 mV (fast) | extracted core | met |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.91 mV (typical) | extracted core | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.2 to 4.3 mV | extracted core | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.3 mV (fast, 100 pF) | extracted core | met |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.6 mV (fast, 0 pF) | extracted core | met |
+| Undershoot, stretch (at most 40 mV) | 67.3 mV (fast, 100 pF) | extracted core | stretch missed |
+| Settling to 2 mV after either edge (at most 10 us) | 2.36 us (slow, 100 pF) | extracted core | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 53.2 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 71.0 deg (fast, 50 uA, 100 pF) | extracted core | met |
+| Dropout at 500 uA, slow corner (at most 200 mV) | 99.9 mV | extracted core | met |
+| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.7 dB (slow, 1.25 V) | extracted core | met |
+| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.4 uA | extracted core | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.013 V (fast, 0 pF, code 31) | extracted core | met |
+| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.016 V (typical, 100 pF, code 31) | extracted core | met |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
 | Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.00024 mV (slow) | model and extracted core | met |
@@ -149,14 +154,17 @@ The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 55.9 deg (fast, 100 pF) | extracted core | met |
-| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 66.4 deg (fast) | extracted core | met |
-| Slow-loop phase margin with no external load (at least 45 deg) | 71.1 deg (fast, 100 pF) | extracted core | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.292 V (fast, 100 pF, code 31) | extracted core | missed, pending |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000006 mV | extracted core | met |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 53.5 deg (fast, 100 pF) | extracted core | met |
+| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 61.7 deg (fast) | extracted core | met |
+| Slow-loop phase margin with no external load (at least 45 deg) | 69.7 deg (fast, 100 pF) | extracted core | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.035 V (fast, 100 pF, code 31) | extracted core | met |
+| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.010 mV (slow, 100 pF, code 31) | extracted core | met |
+| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF (at most 30 us) | 26.7 us (slow, 0 pF, code 31) | extracted core | met |
+| Output at 1.1 V of supply, where the OTA is frozen, against 1.5 V, 500 uA, slow (at most 10 mV) | 6.4 mV | extracted core | met |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000007 mV | extracted core | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.108 V | extracted nr_pass | met |
 | Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted core | met |
-| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -56.9 dB (fast) | extracted nr_ota | met |
+| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -58.0 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
 | Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.992 (slow) | model and extracted core | met |
@@ -164,22 +172,23 @@ The project's own rows from the design review:
 `signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
 Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
 gate floor 0.108 V, fast-stage DC gain 34.7 dB at worst against 34 dB, OTA open-loop gain
-90.4 dB at worst against 70 dB), from the same CI run.
+109.2 dB at worst against 70 dB), from the same CI run.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
-CI, with `make crossings` on 2026-12-25 on the drawn change; `doc/crossings.md` holds the tables.
-One row misses there (OTA supply coupling, -47.4 dB at the fast, hot, 1.15 V crossing) and stands
-in `signoff/pending`. The fast loop's no-load margin is 53.0 degrees at that crossing (45.0 before
-the change).
+CI, with `make crossings` on 2026-12-25 on the redrawn OTA; `doc/crossings.md` holds the tables.
+Every row that applies there is met. The OTA's supply coupling is -57.3 dB at worst (fast, 70 C,
+1.5 V, passives high) and -71.4 dB at the fast, hot, 1.15 V crossing that missed (-47.4 dB) before
+its output device was resized. The start-up runs at code 31 miss only the mid-code final-output
+row, which does not apply to them.
 
-The load step was closed by two changes to the drawn core. The minimum load became an adaptive
-sink inside the fast stage, and the pass device was halved to 0.64 mm, which halves the gate
-charge that an edge asks of the class-A stage (`doc/failures/nr_fast.md` has the charge budget
-and the runs). One row is missed on the extracted core and stands in `signoff/pending`: the
-restart peak. The slow loop winds up while the cell is below its range, and the undershoot spike
-path misfires as the cell returns. A windup release met the row on the schematic but left the
-rail at 0.71 V for several microseconds after the deep dip, so it was not kept
-(`doc/failures/nr_ota.md`).
+The restart after a dip of the cell and the slow start-up were closed by one change. An
+under-voltage detector at 1.125 V freezes the OTA while the cell is low, a keeper holds the slow
+loop meanwhile, the undershoot spike path takes its offset from a replica detector so that a
+returning cell no longer fires it, and both spike paths are kept off while the OTA is held. The
+change also moved the dropout at 500 uA from 53.8 mV to the figure in the table, because below
+1.125 V the keeper, not the OTA, holds the output, and its output device runs out of room first.
+The design review (SE-1 to SE-9) and the failure notes of nr_bias, nr_ota and nr_fast record the
+attempts and the runs.
 
 ## Using it
 

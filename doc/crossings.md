@@ -44,25 +44,25 @@ nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -71.048 | dB | slow_cold_top | -71.048 | -71.048 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -57.681 | dB | slow_cold_top | -57.681 | -57.681 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -47.447 | dB | fast_hot_bottom | -47.447 | -47.447 | missed |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -71.358 | dB | fast_hot_bottom | -71.358 | -71.358 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -61.99 | dB | slow_passives_low | -61.99 | -61.99 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -64.133 | dB | slow_passives_low | -64.133 | -64.133 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -58.737 | dB | fast_passives_high | -58.737 | -58.737 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -57.31 | dB | fast_passives_high | -57.31 | -57.31 | met |
 
 nr_divider, `signoff sim bench/crossings.toml divider_tree --corner slow_cold_top`
 
@@ -100,61 +100,61 @@ nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_cold_top --at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 74.938 | deg | slow_cold_top cload=100p iload=0.0 | 74.938 | 74.938 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 72.612 | deg | slow_cold_top cload=100p iload=0.0 | 72.612 | 72.612 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 72.612 | deg | slow_cold_top cload=100p iload=0.0 | 72.612 | 72.612 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 72.612 | deg | slow_cold_top cload=100p iload=0.0 | 72.612 | 72.612 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_hot_bottom --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 53.001 | deg | fast_hot_bottom cload=100p iload=0.0 | 53.001 | 53.001 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 50.495 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.495 | 50.495 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 50.495 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.495 | 50.495 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 50.495 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.495 | 50.495 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_passives_low --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 64.339 | deg | slow_passives_low cload=100p iload=0.0 | 64.339 | 64.339 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 61.701 | deg | slow_passives_low cload=100p iload=0.0 | 61.701 | 61.701 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 61.701 | deg | slow_passives_low cload=100p iload=0.0 | 61.701 | 61.701 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 61.701 | deg | slow_passives_low cload=100p iload=0.0 | 61.701 | 61.701 | met on the schematic |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_passives_high --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 62.897 | deg | fast_passives_high cload=100p iload=0.0 | 62.897 | 62.897 | met on the schematic |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 60.577 | deg | fast_passives_high cload=100p iload=0.0 | 60.577 | 60.577 | met on the schematic |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 60.577 | deg | fast_passives_high cload=100p iload=0.0 | 60.577 | 60.577 | met on the schematic |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 60.577 | deg | fast_passives_high cload=100p iload=0.0 | 60.577 | 60.577 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0095859 | mV | slow_cold_top | 0.0095859 | 0.0095859 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0095859 | mV | slow_cold_top | 0.0095859 | 0.0095859 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0096425 | mV | slow_cold_top | 0.0096425 | 0.0096425 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0096425 | mV | slow_cold_top | 0.0096425 | 0.0096425 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.021149 | mV | fast_hot_bottom | 0.021149 | 0.021149 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.021149 | mV | fast_hot_bottom | 0.021149 | 0.021149 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.311 | mV | fast_hot_bottom | 0.311 | 0.311 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.311 | mV | fast_hot_bottom | 0.311 | 0.311 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0075449 | mV | slow_passives_low | 0.0075449 | 0.0075449 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0075449 | mV | slow_passives_low | 0.0075449 | 0.0075449 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.011192 | mV | slow_passives_low | 0.011192 | 0.011192 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.011192 | mV | slow_passives_low | 0.011192 | 0.011192 | met on the schematic |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.038658 | mV | fast_passives_high | 0.038658 | 0.038658 | met on the schematic |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.038658 | mV | fast_passives_high | 0.038658 | 0.038658 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.37464 | mV | fast_passives_high | 0.37464 | 0.37464 | met on the schematic |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.37464 | mV | fast_passives_high | 0.37464 | 0.37464 | met on the schematic |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at code=31 --at cload=100p`
 
@@ -163,14 +163,16 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at c
 | Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | met on the schematic |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 47.273 | mV | slow_cold_top cload=100p code=31.0 | 47.273 | 47.273 | met on the schematic |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 23.33 | us | slow_cold_top cload=100p code=31.0 | 23.33 | 23.33 | met on the schematic |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner fast_hot_bottom --at code=31 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | fast_hot_bottom cload=100p code=31.0 | 1.0133 | 1.0133 | met on the schematic |
-| Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | fast_hot_bottom cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 | 1.013 | 1.013 | met on the schematic |
+| Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 | 1.013 | 1.013 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 56.64 | mV | fast_hot_bottom cload=100p code=31.0 | 56.64 | 56.64 | met on the schematic |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 17.046 | us | fast_hot_bottom cload=100p code=31.0 | 17.046 | 17.046 | met on the schematic |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --at code=31 --at cload=100p`
 
@@ -179,11 +181,13 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --
 | Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_passives_low cload=100p code=31.0 | 1.0133 | 1.0133 | met on the schematic |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_passives_low cload=100p code=31.0 | 1.0133 | 1.0133 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 45.112 | mV | slow_passives_low cload=100p code=31.0 | 45.112 | 45.112 | met on the schematic |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 19.898 | us | slow_passives_low cload=100p code=31.0 | 19.898 | 19.898 | met on the schematic |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner fast_passives_high --at code=31 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0134 | V | fast_passives_high cload=100p code=31.0 | 1.0134 | 1.0134 | met on the schematic |
-| Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0134 | V | fast_passives_high cload=100p code=31.0 | 1.0134 | 1.0134 | missed on the schematic |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0169 | V | fast_passives_high cload=100p code=31.0 | 1.0169 | 1.0169 | met on the schematic |
+| Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0129 | V | fast_passives_high cload=100p code=31.0 | 1.0129 | 1.0129 | missed on the schematic |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 58.697 | mV | fast_passives_high cload=100p code=31.0 | 58.697 | 58.697 | met on the schematic |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 19.57 | us | fast_passives_high cload=100p code=31.0 | 19.57 | 19.57 | met on the schematic |

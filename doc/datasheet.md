@@ -42,16 +42,18 @@ load step within a microsecond. The slow loop is a Miller-compensated two-stage 
 an nfet_01v8_lvt input pair in weak inversion. It compares the divided output with vref and moves
 vset until fb sits at vref, so it removes the fast stage's offset and load error at DC. nr_bias is
 a beta multiplier with a start-up circuit that holds the pass gate high and parks vset at vref
-until the bias runs. nr_divider is a string of 380 equal res_high_po units with one tap per code
+until the bias runs. It also holds an under-voltage detector at 1.125 V, which freezes the OTA
+while the cell is below it, and a small keeper OTA that holds the slow loop meanwhile, so that a
+dip of the cell neither winds the slow loop up nor switches the rail off. nr_divider is a string of 380 equal res_high_po units with one tap per code
 and a static one-hot decoder.
 
 ## Pins
 
 | Pin | Type | Level | Load and drive |
 |---|---|---|---|
-| vdd | supply | 1.15 to 1.5 V | the cell; 31 uA at rest plus the load |
+| vdd | supply | 1.15 to 1.5 V | the cell; 33 uA at rest plus the load |
 | vss | ground | 0 V | |
-| vref | analog input | 0.6 V | one OTA gate at DC. During the start-up hold vset is parked on vref through a switch, so the source must settle that charge. Characterized with a 1 kOhm source impedance. |
+| vref | analog input | 0.6 V | the gates of the OTA, its keeper and the under-voltage comparator at DC. During the start-up hold vset is parked on vref through a switch, so the source must settle that charge. Characterized with a 1 kOhm source impedance. |
 | trim0 to trim4 | static digital inputs | 0 or vdd | CMOS gates of the divider's decoder, no DC current. trim4 is the MSB and code 16 is nominal. Characterized through 10 kOhm from the cell's rail. Must not change while the rail is in use. |
 | vout | analog output | 0.95 V | 0 to 500 uA into 0 to 100 pF |
 
@@ -191,21 +193,20 @@ KLayout and Magic and matches its schematic in netgen in `signoff run signoff/co
 
 ## Rows not met
 
-Every row of the specification is met on the extracted core except the stretch goals. Two of the
-project's own rows are still missed and stand in `signoff/pending`.
+Every row of the specification and of the project is met on the extracted core except the two
+stretch goals.
 
 | Row | Limit | Best figure | Why it is missed |
 |---|---|---|---|
-| Restart after the cell dips to 1.1 V and to 0.9 V for 20 us each, 50 uA, codes 16 and 31, 0 and 100 pF | at most 1.05 V | 1.119 to 1.292 V, worst at fast, 100 pF, code 31 (clean-clone CI run of 2026-12-25) | The OTA winds up while the cell is below its range and the undershoot spike path fires as the cell returns. Six approaches are recorded in the design review and the failure notes of nr_ota: a re-armed hold, two clamps, a limit on the OTA's output current, a clamp of the pass gate against fb, that clamp with a freeze of the OTA, and a windup release. The last reached 1.030 V on the schematic but let the rail fall to 0.71 V for about 5 us after the deep dip, so it was not kept. |
-| vset over vdd at 1 kHz, slow loop open, at the fast, 70 C, 1.15 V crossing with low resistors and capacitors | at most -55 dB | -47.4 dB (make crossings of 2026-12-25) | At ff and 70 C the OTA's mirror cascode is 25 mV from triode, and at 1.15 V its output device has 0.2 V across it, so the mirror's error current reaches Cc. A resized output device reached -59.6 dB at every corner and crossing on the schematic, but it is not drawn or run with start-up and restart yet. The three locked corners give -56.9 dB at worst. |
-| Quiescent current, stretch | at most 20 uA | 31.3 uA | The 16 uA minimum-load sink keeps the fast loop stable with no load. An adaptive-bias variant is later work. |
-| Undershoot, stretch | at most 40 mV | 61.8 mV (slow, 100 pF) | The class-A fast stage slews the pass gate at the light end of the step. |
+| Quiescent current, stretch | at most 20 uA | 33.4 uA | The 16 uA minimum-load sink keeps the fast loop stable with no load. An adaptive-bias variant is later work. |
+| Undershoot, stretch | at most 40 mV | 67.3 mV (fast, 100 pF) | The class-A fast stage slews the pass gate at the light end of the step. |
 
-Start-up is slow at the typical and slow corners. The rail rests near 0.25 V for 10 to 20 us
-after the ramp, then rises with a burst of ringing between about 0.55 and 0.75 V, and is within
-2 mV of its final value 51 us after the start of the ramp at the slow corner, code 16 (start-up
-curves above). In that run the hold releases at 0.77 V of supply, the OTA holds vset at vss until
-about 17 us and then slews it up, and the pass gate swings between 0.49 and 1.17 V while vout
-passes 0.3 to 0.6 V. This is the ringing that the failure notes of nr_ota describe, which the
-1 pF on vset shortened but did not remove. No row judges the start-up time, and the peak and the
-final value meet theirs.
+Start-up and dips of the cell are handled by an under-voltage detector at 1.125 V. While the
+cell is below it the slow loop's OTA is frozen, a small keeper holds the regulation, and the
+pass gate stays with the fast loop, so in a dip the rail runs in dropout rather than being
+switched off. The rail is within 2 mV of its final value 12.0 to 26.7 us after the start of a
+10 us ramp, and a dip to 1.1 V or 0.9 V peaks at 1.035 V on the return (clean-clone CI run of
+2026-12-25). Below 1.125 V the keeper, not the OTA, holds the output, so the dropout at 500 uA
+(99.9 mV at the slow corner) is set by the keeper's output headroom rather than by the pass
+device. The curves above were drawn by `make datasheet` before this change, so the start-up
+curves show the old slow start. They have not been redrawn yet.

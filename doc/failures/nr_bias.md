@@ -102,3 +102,14 @@ Four slips were found on the way, all on the schematic:
   output device runs out of room and the output falls, so the dropout figure at 500 uA is now set
   there, near 100 mV, and no longer by the pass device (54 mV before). The held_regulation row
   checks the keeper at 1.1 V.
+
+## The model bench's mismatch samples slowed down
+
+With the detector, the keeper and the start-up window in nr_bias, the model bench's deck of one
+mismatch sample (the OTA with its own bias, and the fast stage with the pass device and the
+divider, in one operating point) took about 50 s at the slow corner, against a few seconds before.
+Dynamic and true gmin stepping failed on the larger matrix and source stepping finished the job.
+Either half alone converged in 4 to 5 s. In the clean-clone CI run of 2026-12-25 the bench then ran
+past signoff's 30-minute limit and its rows were not measured. The bench now runs the two halves
+of every sample apart. Each half draws its own mismatch under the same seed, which the model only
+uses as a spread, so nothing of its meaning changes.
