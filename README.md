@@ -84,8 +84,8 @@ gate at vdd and parks vset at vref, and the OTA's output stage is off. Then the 
 released and the fast stage takes vout to vset. The OTA stays frozen while the cell is below
 1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's cascode bias follows
 the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
-target. The rail is within 2 mV of its final value 13 to 26 us after the start of a 10 us ramp
-(schematic runs of the twelve start-up points).
+target. The rail is within 2 mV of its final value 12.0 to 26.7 us after the start of a 10 us
+ramp (the twelve start-up points of the clean-clone CI run of 2026-12-25).
 
 When the cell later falls below 1.125 V the same detector freezes the OTA again: its first stage is
 pinned, so it cannot wind up, and its pull-down is opened, so vset keeps its charge. The pass gate
@@ -123,7 +123,9 @@ bench ran past signoff's 30-minute limit, because its mismatch samples at the sl
 about 50 s each, so its two model rows were not measured, and the run was stopped during the
 planted faults (the hold-switch fault was caught). The bench now runs each sample's OTA block and
 fast-loop block apart, a few seconds each, and the model rows below come from a `signoff sim ...
-model` run of that version at the three corners. No whole CI run was made on the final version. The pass device, the fast stage and the OTA are simulated from
+model` run of that version at the three corners. In that run one transistor point of the code
+sweep (slow corner, code 3, 500 uA) lies 6.8 mV below the model while the other 63 agree within
+1 uV. The cause is not analysed, and the row is missed. No whole CI run was made on the final version. The pass device, the fast stage and the OTA are simulated from
 Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
 So every row below mixes extracted and schematic blocks, which the Netlist column calls
 "extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
@@ -148,7 +150,7 @@ their reasons.
 | Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.016 V (typical, 100 pF, code 31) | extracted core | met |
 | Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
-| Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.00024 mV (slow) | model and extracted core | met |
+| Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 6.77 mV (slow, one point: code 3, 500 uA; every other point within 0.001 mV) | model and extracted core | missed, not analysed |
 
 The project's own rows from the design review:
 
@@ -167,7 +169,7 @@ The project's own rows from the design review:
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -58.0 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
-| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.992 (slow) | model and extracted core | met |
+| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.991 (slow) | model and extracted core | met |
 
 `signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
 Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
