@@ -26,6 +26,7 @@ iprobe 0 fb dc 0 ac 1
 btemperature temperature 0 v=temper
 
 .control
+set num_threads=1
 op
 let kelvin = v(temperature) + 273.15
 ac lin 1 1k 1k

@@ -39,6 +39,7 @@ itest16 0 fb16 dc 0 ac 1
 itest31 0 fb31 dc 0 ac 1
 
 .control
+set num_threads=1
 op
 let ratio_code16 = v(fb16) / v(vout16)
 print ratio_code16

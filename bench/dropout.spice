@@ -10,6 +10,7 @@ iload vout 0 500u
 * A 20 mV sweep finds the knee, and a 2 mV sweep across it gives the figure. One 2 mV sweep over the
 * whole range took over 6 minutes at the slow corner.
 .control
+set num_threads=1
 dc vsup 1.5 0.9 -20m
 meas dc vout_top find v(vout) at=1.5
 let limit = vout_top-0.01

@@ -9,6 +9,7 @@ cload vout 0 {cload}
 iload vout 0 pwl(0 50u 20u 50u 20.1u 500u 60u 500u 60.1u 50u)
 
 .control
+set num_threads=1
 save all @iload[current]
 tran 2n 100u 0 10n
 meas tran before_rise find v(vout) at=19.9u

@@ -11,6 +11,7 @@ vprobe ota_out vset dc 0 ac 0
 iprobe 0 vset dc 0 ac 0
 
 .control
+set num_threads=1
 alter vprobe acmag=1
 ac dec 40 10 1g
 alter vprobe acmag=0

@@ -8,6 +8,7 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 iload vout 0 {iload}
 
 .control
+set num_threads=1
 noise v(vout) vsup dec 20 100 10k
 setplot noise2
 let noise_uvrms = 1e6*onoise_total

@@ -7,6 +7,7 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 iload vout 0 500u
 
 .control
+set num_threads=1
 ac dec 20 10 10meg
 meas ac gain_1k find vdb(vout) at=1k
 let psr_db = -gain_1k

@@ -8,6 +8,7 @@ cload vout 0 100p
 
 * Taken from a transient, because a failed operating point would otherwise pass unnoticed
 .control
+set num_threads=1
 tran 10n 60u 0 20n
 meas tran supply_current avg i(vsup) from=30u to=60u
 meas tran ripple pp v(vout) from=30u to=60u

@@ -7,6 +7,7 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 iload vout 0 50u
 
 .control
+set num_threads=1
 dc iload 50u 500u 450u
 let vout_50u = v(vout)[0]
 let vout_500u = v(vout)[1]

@@ -14,6 +14,7 @@ cload vout 0 {cload}
 iload vout 0 50u
 
 .control
+set num_threads=1
 tran 10n 200u 0 20n
 meas tran before_v find v(vout) at=9.9u
 meas tran peak_v max v(vout) from=0 to=200u

@@ -9,6 +9,7 @@ cload vout 0 {cload}
 
 * The reference is already up when the cell is connected
 .control
+set num_threads=1
 tran 10n 80u 0 20n
 meas tran peak_v max v(vout) from=0 to=80u
 meas tran final_v find v(vout) at=79.9u

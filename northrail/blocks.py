@@ -72,6 +72,7 @@ wrdata fast_noise_{load}u.txt noise{5 + 2 * index}.inoise_spectrum""" for index,
 
 {circuits()}
 .control
+set num_threads=1
 op
 let ota_offset_v = v(fb_ota)-v(vref_ota)
 print ota_offset_v
@@ -137,6 +138,7 @@ def mismatch_deck(header, netlist, part):
 
 {blocks}
 .control
+set num_threads=1
 op
 {newline.join(prints)}
 .endc

@@ -36,6 +36,7 @@ def deck(header, netlist, probes):
     return f"""* north-rail operating point at 500 uA
 {regulator(header, netlist, LOAD)}
 .control
+set num_threads=1
 op
 print v(vout) v(vdd) v(xdut.xcore.gate)
 {prints}

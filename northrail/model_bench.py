@@ -25,8 +25,9 @@ def codes_deck(header, netlist):
 .include "{netlist}"
 .include "{ROOT / 'ip' / 'north_rail.spice'}"
 
-* KLU is kept to this DC run, since it breaks .noise
-.option klu
+* KLU is kept to this DC run, since it breaks .noise. At the default reltol the sweep, which
+* falls back to gmin stepping at most codes, once stopped 6.8 mV off the operating point.
+.option klu reltol=1e-4
 
 vreference vref_source 0 {divider.REFERENCE}
 rreference vref_source vref 1k
@@ -38,6 +39,7 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 iload vout 0 {LIGHT}u
 
 .control
+set num_threads=1
 save v(vout) v(code)
 dc vcode 0 {divider.CODES - 1} 1 iload {LIGHT}u {HEAVY}u {HEAVY - LIGHT}u
 set wr_singlescale
@@ -55,6 +57,7 @@ wrdata regulator_noise_{load}u.txt noise{1 + 2 * index}.onoise_spectrum""" for i
 {regulator(header, netlist, f"{HEAVY}u", supply_ac=True)}.param code={divider.MID_CODE}
 
 .control
+set num_threads=1
 {runs}
 .endc
 .end

@@ -81,6 +81,7 @@ def deck(code, header, netlist):
 {regulator(header, netlist, f"{LOADS_UA[0]}u")}.param code={code}
 
 .control
+set num_threads=1
 dc iload {sweep}
 {lets}
 print {prints}

@@ -21,6 +21,7 @@ ibias vdd nbias 1u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xota vdd 0 vref vset vset nbias vdd 0 vdd nr_ota
 .control
+set num_threads=1
 op
 let offset_uv = 1e6*(v(vset)-0.6)
 print offset_uv

@@ -208,5 +208,4 @@ switched off. The rail is within 2 mV of its final value 12.0 to 26.7 us after t
 10 us ramp, and a dip to 1.1 V or 0.9 V peaks at 1.035 V on the return (clean-clone CI run of
 2026-12-25). Below 1.125 V the keeper, not the OTA, holds the output, so the dropout at 500 uA
 (99.9 mV at the slow corner) is set by the keeper's output headroom rather than by the pass
-device. The curves above were drawn by `make datasheet` before this change, so the start-up
-curves show the old slow start. They have not been redrawn yet.
+device. The curves above were redrawn by `make datasheet` on 2026-12-25 with this change in.

@@ -113,3 +113,16 @@ Either half alone converged in 4 to 5 s. In the clean-clone CI run of 2026-12-25
 past signoff's 30-minute limit and its rows were not measured. The bench now runs the two halves
 of every sample apart. Each half draws its own mismatch under the same seed, which the model only
 uses as a spread, so nothing of its meaning changes.
+
+## The code sweep stopped off the operating point
+
+After the split, the model bench missed `model_agreement` at the slow corner by one point of its
+code sweep. At code 3 and 500 uA the transistor output read 0.8944 V against 0.9012 V from the
+model, while the other 63 points agreed within 1 uV. The sweep steps the trim bits as a whole
+supply swing, so Newton from the previous point fails at most codes and gmin stepping finishes the
+point. At that one point it stopped inside the default reltol of 1e-3 with fb 4.9 mV under vref and
+every node of the OTA and the supervisor a little off (the start window's capacitor at 1.107 V
+instead of the supply). Nothing in the supervisor had changed state, and the same deck outside
+signoff's init (another solver path) gave 0.9012 V. We now run the code sweep at reltol 1e-4.
+With signoff's init at the slow corner it then agrees with the model within 0.23 uV at all 64
+points (a run of the codes deck alone on 2026-12-25). The sweep takes about 8 minutes there.
