@@ -1,5 +1,6 @@
-"""Core layout of north-rail: the pass device, the fast stage and the slow-loop OTA, drawn with gdstk."""
+"""Core layout of north-rail: the pass device, the bias, the fast stage and the slow-loop OTA, drawn with gdstk."""
 
+import itertools
 import os
 import re
 import sys
@@ -51,10 +52,11 @@ MOS_LAYERS = {
 class Drawing:
     """One flat cell, with a vertical m3 track for each net in a channel at its left."""
 
-    def __init__(self, name, channel, widths=None):
+    def __init__(self, name, channel, widths=None, space=TRACK_SPACE):
         self.cell = gdstk.Cell(name)
         self.channel = channel
         self.widths = widths or {}
+        self.space = space
         self.reach = defaultdict(list)
 
     def width(self, net):
@@ -84,9 +86,15 @@ class Drawing:
         self.box("via", x - 75, y - 75, x + 75, y + 75)
 
     def to_channel(self, net, x0, x1, y, width=None):
-        """An m2 track from the channel to x1 at height y, with its via2 on the net's channel track."""
-        xc, half, side = self.channel[net], (width or self.width(net)) // 2, max(400, self.width(net)) // 2
-        self.box("met2", min(xc - side, x0), y - half, x1, y + half)
+        """An m2 track from x0 to x1 at height y, stretched to the net's channel track with its via2.
+
+        A net with no channel track keeps the stretch from x0 to x1 alone."""
+        half = (width or self.width(net)) // 2
+        if net not in self.channel:
+            self.box("met2", x0, y - half, x1, y + half)
+            return
+        xc, side = self.channel[net], max(400, self.width(net)) // 2
+        self.box("met2", min(xc - side, x0), y - half, max(xc + side, x1), y + half)
         self.cuts("via2", xc - side + 100, y - half + 60, xc + side - 100, y + half - 60, 200, 200)
         self.reach[net].append(y)
 
@@ -102,24 +110,28 @@ def island(d, x, y, w, l, gates, nets):
     """Fingers on one diffusion strip with its lower left corner at (x, y).
 
     gates holds each finger's gate net, nets the source or drain net of each strip
-    between and beside them. Returns the width, the strips as (net, x, top) and the
-    gate groups as (net, x, m1 bottom)."""
+    between and beside them, and l one length for every finger or a list of them.
+    Returns the width, the strips as (net, x, m1 bottom, m1 top) and the gate groups
+    as (net, x, m1 bottom)."""
     assert len(nets) == len(gates) + 1
-    pitch = l + SD
-    width = SD + len(gates) * pitch
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(gates)
+    starts, cursor = [], x + SD
+    for length in lengths:
+        starts.append(cursor)
+        cursor += length + SD
+    width = cursor - x
     d.box("diff", x, y, x + width, y + w)
-    for i in range(len(gates)):
-        gx = x + SD + i * pitch
-        d.box("poly", gx, y - POLY_END, gx + l, y + w + BAR[1])
+    for gx, length in zip(starts, lengths):
+        d.box("poly", gx, y - POLY_END, gx + length, y + w + BAR[1])
 
     # source and drain strips
     strips = []
     for i, net in enumerate(nets):
-        cx = x + SD // 2 + i * pitch
+        cx = x + SD // 2 if i == 0 else starts[i - 1] + lengths[i - 1] + SD // 2
         _, c0, _, c1 = d.cuts("licon1", cx - 85, y + 60, cx + 85, y + w - 60, 170, 170)
         d.box("li1", cx - 85, c0 - 80, cx + 85, c1 + 80)
         _, m0, _, m1 = d.cuts("mcon", cx - 85, c0 - 80, cx + 85, c1 + 80, 170, 190)
-        strips.append((net, cx, m1 + 60))
+        strips.append((net, cx, m0 - 60, m1 + 60))
 
     # gate bars, one for each run of fingers on one net
     groups = []
@@ -128,7 +140,7 @@ def island(d, x, y, w, l, gates, nets):
     for i in range(1, len(gates) + 1):
         if i < len(gates) and gates[i] == gates[start]:
             continue
-        g0, g1 = x + SD + start * pitch, x + SD + (i - 1) * pitch + l
+        g0, g1 = starts[start], starts[i - 1] + lengths[i - 1]
         # A lone finger shorter than a contact gets a bar 270 nm wide, which leaves
         # 170 nm to a neighbour doing the same: keep such fingers on one net.
         if g1 - g0 < 270:
@@ -147,39 +159,58 @@ def island(d, x, y, w, l, gates, nets):
 def row(d, x, y, kind, islands, gate_nets, strip_nets):
     """Islands side by side on one diffusion baseline y, gate tracks above and
     source and drain tracks below, each track running left into the channel.
-    islands holds (w, l, gates, nets). Returns the row's extent as (x0, y0, x1, y1)."""
-    implant, threshold = MOS_LAYERS[kind]
+
+    islands holds (w, l, gates, nets), with a fifth item for an island whose kind
+    differs from the row's in threshold only. A strip whose net is not in strip_nets
+    is a node inside a series stack and stays in the diffusion. Returns the row's
+    extent as (x0, y0, x1, y1)."""
+    implant = MOS_LAYERS[kind][0]
     top = y + max(w for w, *_ in islands)
     gate_y, edge = {}, top + 940
     for net in gate_nets:
         gate_y[net] = edge + d.width(net) // 2
-        edge += d.width(net) + TRACK_SPACE
-    upper = edge - TRACK_SPACE
+        edge += d.width(net) + d.space
+    upper = edge - d.space
     strip_y, edge = {}, y - 540
     for net in strip_nets:
         strip_y[net] = edge - d.width(net) // 2
-        edge -= d.width(net) + TRACK_SPACE
-    lower = edge + TRACK_SPACE
-    ends = defaultdict(int)
+        edge -= d.width(net) + d.space
+    lower = edge + d.space
+    ends = {}
+
+    def reach(net, track, cx):
+        low, high = ends.get((net, track), (cx - 200, cx + 200))
+        ends[net, track] = (min(low, cx - 200), max(high, cx + 200))
+
+    marks = []
     cursor = x
-    for w, l, gates, nets in islands:
+    for w, l, gates, nets, *own in islands:
+        own_implant, threshold = MOS_LAYERS[own[0] if own else kind]
+        assert own_implant == implant
         width, strips, groups = island(d, cursor, y, w, l, gates, nets)
-        for net, cx, strip_top in strips:
+        for net, cx, strip_bottom, strip_top in strips:
+            # a pad tall enough for the met1 area rule
+            if net not in strip_y:
+                d.box("met1", cx - 130, min(strip_bottom, strip_top - 400), cx + 130, strip_top)
+                continue
             d.box("met1", cx - 130, strip_y[net] - 160, cx + 130, strip_top)
             d.via1(cx, strip_y[net])
-            ends[net, strip_y[net]] = max(ends[net, strip_y[net]], cx + 200)
+            reach(net, strip_y[net], cx)
         for net, cx, bar in groups:
             d.box("met1", cx - 130, bar, cx + 130, gate_y[net] + 160)
             d.via1(cx, gate_y[net])
-            ends[net, gate_y[net]] = max(ends[net, gate_y[net]], cx + 200)
+            reach(net, gate_y[net], cx)
+        marks.append((threshold, cursor, cursor + width))
         cursor += width + ISLAND_GAP
     right = cursor - ISLAND_GAP
-    for (net, track), end in ends.items():
-        d.to_channel(net, x, end, track)
+    for (net, track), (low, high) in ends.items():
+        d.to_channel(net, low, high, track)
 
     d.box(implant, x - 125, y - 125, right + 125, top + 125)
-    if threshold:
-        d.box(threshold, x - 180, y - 180, right + 180, top + 180)
+    for threshold, run in itertools.groupby(marks, key=lambda mark: mark[0]):
+        run = list(run)
+        if threshold:
+            d.box(threshold, run[0][1] - 180, y - 180, run[-1][2] + 180, top + 180)
     return x, lower, right, upper
 
 
@@ -220,32 +251,48 @@ def mim(d, x, y, w, l, top, bottom):
     return y - 2200, y + l + 200
 
 
-def resistor(d, x, y, length, count, w=350):
+def resistor(d, x, y, length, count, w=350, space=1000, dummy=None):
     """sky130_fd_pr__res_high_po as count straight bodies side by side, joined head to
     head on met1 into one series chain; (x, y) is the lower left corner of the first body.
 
-    Each body is length / count long between its heads. Returns the met1 pads at the two
-    ends as (x, y) centres, the first at the bottom of the first body."""
+    Each body is length / count long between its heads. With a dummy net, one more body
+    is drawn at each end of the row. Returns the met1 pads at the two ends as (x, y)
+    centres, the first at the bottom of the first body."""
     body = length // count
-    pitch = w + 1000
+    pitch = w + space
     head = 2160
+    slots = (w - 350) // 710 + 1
     ends = []
-    for k in range(count):
+    for k in range(-1, count + 1) if dummy else range(count):
         bx = x + k * pitch
         d.box("poly", bx, y - head, bx + w, y + body + head)
         d.box("poly.res", bx, y, bx + w, y + body)
         for y0 in (y - head, y + body):
-            d.box("licon1", bx + 80, y0 + 80, bx + w - 80, y0 + head - 80)
+            # contact slots 190 wide and 520 apart across a wide body
+            left = bx + 80 + (w - 160 - slots * 190 - (slots - 1) * 520) // 10 * 5
+            for slot in range(slots):
+                d.box("licon1", left + slot * 710, y0 + 80, left + slot * 710 + 190, y0 + head - 80)
             d.box("li1", bx + 35, y0, bx + w - 35, y0 + head)
             _, m0, _, m1 = d.cuts("mcon", bx + 35, y0 + 80, bx + w - 35, y0 + head - 80, 170, 190)
             d.box("met1", bx + 15, m0 - 60, bx + w - 15, m1 + 60)
             ends.append((bx + w // 2, y0 + head // 2))
 
+        # A dummy is shorted by met1 along its body and tied to the dummy net under the row,
+        # so LVS drops it as a shorted device.
+        if k < 0 or k == count:
+            ends[-2:] = []
+            low = y - head - 700
+            d.box("met1", bx + 15, low - 160, bx + w - 15, y + body + head - 35)
+            d.via1(bx + w // 2, low)
+            if k == count:
+                d.to_channel(dummy, x - pitch + w // 2 - 200, bx + w // 2 + 200, low)
+
         # join to the next body at the top after an even body, at the bottom after an odd one
-        if k + 1 < count:
+        elif k + 1 < count:
             y0 = y + body if k % 2 == 0 else y - head
             d.box("met1", bx + 15, y0 + 500, bx + pitch + w - 15, y0 + head - 500)
-    outline = (x - 460, y - head - 200, x + (count - 1) * pitch + w + 460, y + body + head + 200)
+    side = pitch if dummy else 0
+    outline = (x - side - 460, y - head - 200, x + (count - 1) * pitch + side + w + 460, y + body + head + 200)
     for layer in ("rpm", "psdm", "npc"):
         d.box(layer, *outline)
     last = ends[-1] if count % 2 else ends[-2]
@@ -304,7 +351,11 @@ def interleave(pattern, devices, source, start="drain"):
 
 
 def row_width(islands):
-    return sum(SD + len(gates) * (l + SD) for _, l, gates, _ in islands) + ISLAND_GAP * (len(islands) - 1)
+    total = 0
+    for _, l, gates, *_ in islands:
+        lengths = l if isinstance(l, (list, tuple)) else [l] * len(gates)
+        total += SD + sum(length + SD for length in lengths)
+    return total + ISLAND_GAP * (len(islands) - 1)
 
 
 def stack(d, x, right, cursor, rows, tie, implant):
@@ -312,7 +363,7 @@ def stack(d, x, right, cursor, rows, tie, implant):
     and above them to keep every diffusion within the latch-up distance of a tap."""
     cursor = tap(d, x, right, cursor + 125, tie, implant)[1] + 400
     for kind, islands, gate_nets, strip_nets in rows:
-        base = cursor + 540 + sum(d.width(net) + TRACK_SPACE for net in strip_nets) - TRACK_SPACE
+        base = cursor + 540 + sum(d.width(net) + d.space for net in strip_nets) - d.space
         *_, top = row(d, x, base, kind, islands, gate_nets, strip_nets)
         cursor = tap(d, x, right, top + 525, tie, implant)[1] + 400
     return cursor
@@ -342,6 +393,112 @@ def draw_pass():
     d.box("nwell", x - 1000, 1000, right + 1000, top + 100)
     d.finish({"vdd", "gate", "vout"})
     return d.cell
+
+
+def draw_bias():
+    # The resistor pads reach the channel from the left on met2, so their nets come first.
+    nets = ["vss", "vdd", "rtop", "uvtap", "nbias", "fb", "vref", "vset", "kmirror", "ncore", "pmirror", "cmp_mirror",
+            "cmp", "cell_ok", "cell_ok_n", "low", "hold", "fresh", "aged", "start_n", "start", "ready", "pull_off",
+            "pull_on", "held", "run", "leak3", "gate"]
+    left, pitch = 36400, 700
+    d = Drawing("nr_bias", {net: left + k * pitch for k, net in enumerate(nets)}, space=200)
+    x = left + len(nets) * pitch + 1000
+
+    def pad(net, px, py):
+        d.box("met1", px - 130, py - 160, px + 130, py + 160)
+        d.via1(px, py)
+        d.to_channel(net, px - 200, px + 200, py)
+
+    # detector divider, tapped between xru7 and xru8
+    # The core resistor sits within the span of these bodies, so their pads' tracks pass above and below it.
+    bottom, top = resistor(d, 2210, 3600, 15 * 85000, 15, space=400, dummy="vss")
+    pad("vdd", *bottom)
+    pad("vss", top[0], top[1] + 400)
+    pad("uvtap", 2210 + 6 * 750 + (750 + 350) // 2, top[1] - 400)
+
+    # core resistor
+    # rtop's track runs under the far pad, so the two pads sit at different heights
+    bottom, top = resistor(d, 18040, 20000, 8 * 53700, 8, w=1410, space=400, dummy="vss")
+    pad("rtop", bottom[0], bottom[1] - 400)
+    pad("vss", top[0], top[1] + 400)
+
+    # MIM capacitors over the resistors
+    mim(d, 3000, 4000, 22360, 22360, "aged", "vss")
+    mim(d, 3000, 30400, 12000, 12000, "hold", "vdd")
+    mim(d, 3000, 46400, 8000, 8000, "low", "vdd")
+    mim(d, 3000, 58400, 5000, 5000, "pull_on", "vss")
+
+    # NMOS: start device, K = 4 pair with xnb among the four xna units, hold pull-down, nbias diode, release
+    # delay, then the logic
+    pair = units("AABAA", ("ncore", "rtop", "pmirror"), ("ncore", "vss", "ncore"))
+    logic = [
+        (420, 500, ["hold", "hold", "low", "fresh", "start_n"],
+         ["ready", "vss", "start_n", "start_low", "vss", "start"]),
+        (420, 500, ["run", "hold", "low", "held"], ["held", "vss", "run", "vss", "pull_on"]),
+        (420, 500, ["pull_on", "hold"], ["pull_off", "vss", "aged"]),
+        (420, 1000, ["aged", "cmp"], ["fresh", "vss", "cell_ok_n"]),
+        (420, 1000, ["cell_ok_n"], ["cell_ok", "vss"]),
+    ]
+    core = ([chain(2000, 500, [("hold", ["pmirror", "rtop"])])] + islands_of(pair, 2000, 2000)
+            + [chain(2000, 2000, [("ncore", ["vss", "hold"]), ("ncore", ["hold", "vss"])]),
+               chain(2000, 2000, [("nbias", ["nbias", "vss"])]),
+               (420, [4000, 500], ["nbias", "cell_ok"], ["vss", "low_starve", "low"])]
+            + [island + ("nfet_01v8_lvt",) for island in logic])
+
+    # NMOS: keeper pair and its tail, comparator pair and its tail, vset park
+    keeper = interleave("ABBA", {"A": ("fb", "vset"), "B": ("vref", "kmirror")}, "ktail")
+    comparator = interleave("ABBA", {"A": ("uvtap", "cmp_mirror"), "B": ("vref", "cmp")}, "cmp_tail")
+    pairs = (islands_of(keeper, 8000, 4000)
+             + [chain(2000, 500, [("pull_off", ["ktail", "ktail_sw"])]),
+                (2000, 2000, ["nbias"], ["ktail_sw", "vss"], "nfet_01v8"),
+                (420, 4000, ["nbias"], ["vss", "cmp_tail"], "nfet_01v8")]
+             + islands_of(comparator, 2000, 2000) + [chain(2000, 500, [("hold", ["vref", "vset"])])])
+    nmos = [
+        ("nfet_01v8", core,
+         ["rtop", "ncore", "nbias", "cell_ok", "hold", "low", "fresh", "start_n", "run", "held", "pull_on", "aged",
+          "cmp", "cell_ok_n"],
+         ["pmirror", "rtop", "ncore", "nbias", "vss", "hold", "low", "ready", "start_n", "start", "held", "run",
+          "pull_on", "pull_off", "aged", "fresh", "cell_ok_n", "cell_ok"]),
+        ("nfet_01v8_lvt", pairs, ["vset", "fb", "vref", "pull_off", "nbias", "uvtap", "cmp_mirror", "hold"],
+         ["vset", "ktail", "kmirror", "ktail_sw", "vss", "cmp_tail", "cmp_mirror", "cmp", "vref"]),
+    ]
+
+    # PMOS: keeper load and the vset park
+    load = interleave("ABBA", {"A": ("kmirror", "kmirror"), "B": ("kmirror", "vset")}, "vdd")
+    keeper_load = islands_of(load, 16000, 8000) + [chain(4000, 500, [("ready", ["vset", "vref"])])]
+
+    # PMOS: xpa and xpb with xpo's four halves around them, their small copies, comparator load, gate switch
+    mirror = interleave("AOOBBOOA", {"A": ("pmirror", "pmirror"), "O": ("pmirror", "nbias"),
+                                     "B": ("pmirror", "ncore")}, "vdd")
+    mirrors = (islands_of(mirror, 4000, 4000)
+               + [(420, [4000, 4000, 350], ["pmirror", "pmirror", "held"], ["aged", "vdd", "pull_mid", "pull_on"]),
+                  chain(2000, 2000, [("cmp_mirror", ["cmp_mirror", "vdd"]), ("cmp_mirror", ["vdd", "cmp"])]),
+                  chain(4000, 1000, [("ready", ["gate", "vdd"]), ("ready", ["vdd", "gate"])])])
+
+    # PMOS: start-up stack over two rows, then the logic
+    stack_top = [(420, 20000, ["nbias"] * 3, ["vdd", "leak1", "leak2", "leak3"])]
+    stack_bottom = [
+        (420, 20000, ["nbias"] * 2, ["leak3", "leak4", "hold"]),
+        (840, 350, ["low", "hold", "hold", "low", "fresh"], ["run", "run_mid", "vdd", "start_mid", "start_n",
+                                                              "start_mid"]),
+        (420, [1000, 1000], ["aged", "cmp"], ["fresh", "vdd", "cell_ok_n"]),
+        (420, [1000, 350], ["cell_ok_n", "run"], ["cell_ok", "vdd", "held"]),
+        (420, 350, ["start_n", "hold"], ["start", "vdd", "ready"]),
+        (420, 350, ["pull_on"], ["pull_off", "vdd"]),
+        (1000, 500, ["cell_ok"], ["low", "vdd"], "pfet_01v8"),
+    ]
+    pmos = [
+        ("pfet_01v8_lvt", keeper_load, ["kmirror", "ready"], ["vdd", "kmirror", "vset", "vref"]),
+        ("pfet_01v8_lvt", mirrors, ["pmirror", "held", "cmp_mirror", "ready"],
+         ["vdd", "pmirror", "nbias", "ncore", "aged", "pull_on", "cmp_mirror", "cmp", "gate"]),
+        ("pfet_01v8_lvt", stack_top, ["nbias"], ["vdd", "leak3"]),
+        ("pfet_01v8_lvt", stack_bottom,
+         ["nbias", "low", "hold", "fresh", "aged", "cmp", "cell_ok_n", "run", "start_n", "pull_on", "cell_ok"],
+         ["leak3", "hold", "run", "vdd", "start_mid", "start_n", "fresh", "cell_ok_n", "cell_ok", "held", "start",
+          "ready", "pull_off", "low"]),
+    ]
+    ports = {"vdd", "vss", "vref", "fb", "nbias", "gate", "vset", "run", "start", "held", "pull_on"}
+    return stage(d, x, 1000, nmos, pmos, ports)
 
 
 def draw_fast():
@@ -478,7 +635,7 @@ def draw_ota():
 def main(folder="build/gds"):
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (draw_pass(), draw_fast(), draw_ota()):
+    for cell in (draw_pass(), draw_bias(), draw_fast(), draw_ota()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
         library.write_gds(out / f"{cell.name}.gds")
