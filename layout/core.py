@@ -428,8 +428,8 @@ def draw_bias():
     mim(d, 3000, 46400, 8000, 8000, "low", "vdd")
     mim(d, 3000, 58400, 5000, 5000, "pull_on", "vss")
 
-    # NMOS: start device, K = 4 pair with xnb among the four xna units, hold pull-down, nbias diode, release
-    # delay, then the logic
+    # NMOS: logic, release delay, nbias diode, hold pull-down, start device, K = 4 pair with xnb among the four
+    # xna units
     pair = units("AABAA", ("ncore", "rtop", "pmirror"), ("ncore", "vss", "ncore"))
     logic = [
         (420, 500, ["hold", "hold", "low", "fresh", "start_n"],
@@ -439,11 +439,12 @@ def draw_bias():
         (420, 1000, ["aged", "cmp"], ["fresh", "vss", "cell_ok_n"]),
         (420, 1000, ["cell_ok_n"], ["cell_ok", "vss"]),
     ]
-    core = ([chain(2000, 500, [("hold", ["pmirror", "rtop"])])] + islands_of(pair, 2000, 2000)
-            + [chain(2000, 2000, [("ncore", ["vss", "hold"]), ("ncore", ["hold", "vss"])]),
+    core = ([island + ("nfet_01v8_lvt",) for island in logic]
+            + [(420, [500, 4000], ["cell_ok", "nbias"], ["low", "low_starve", "vss"]),
                chain(2000, 2000, [("nbias", ["nbias", "vss"])]),
-               (420, [4000, 500], ["nbias", "cell_ok"], ["vss", "low_starve", "low"])]
-            + [island + ("nfet_01v8_lvt",) for island in logic])
+               chain(2000, 2000, [("ncore", ["vss", "hold"]), ("ncore", ["hold", "vss"])]),
+               chain(2000, 500, [("hold", ["rtop", "pmirror"])])]
+            + islands_of(pair, 2000, 2000))
 
     # NMOS: keeper pair and its tail, comparator pair and its tail, vset park
     keeper = interleave("ABBA", {"A": ("fb", "vset"), "B": ("vref", "kmirror")}, "ktail")
@@ -455,30 +456,30 @@ def draw_bias():
              + islands_of(comparator, 2000, 2000) + [chain(2000, 500, [("hold", ["vref", "vset"])])])
     nmos = [
         ("nfet_01v8", core,
-         ["rtop", "ncore", "nbias", "cell_ok", "hold", "low", "fresh", "start_n", "run", "held", "pull_on", "aged",
+         ["ncore", "nbias", "rtop", "cell_ok", "hold", "fresh", "low", "start_n", "run", "held", "pull_on", "aged",
           "cmp", "cell_ok_n"],
-         ["pmirror", "rtop", "ncore", "nbias", "vss", "hold", "low", "ready", "start_n", "start", "held", "run",
+         ["pmirror", "rtop", "ncore", "nbias", "vss", "hold", "ready", "low", "start_n", "start", "held", "run",
           "pull_on", "pull_off", "aged", "fresh", "cell_ok_n", "cell_ok"]),
-        ("nfet_01v8_lvt", pairs, ["vset", "fb", "vref", "pull_off", "nbias", "uvtap", "cmp_mirror", "hold"],
-         ["vset", "ktail", "kmirror", "ktail_sw", "vss", "cmp_tail", "cmp_mirror", "cmp", "vref"]),
+        ("nfet_01v8_lvt", pairs, ["vset", "vref", "nbias", "pull_off", "uvtap", "cmp_mirror", "hold", "fb"],
+         ["vset", "ktail", "kmirror", "ktail_sw", "cmp_mirror", "cmp_tail", "vss", "cmp", "vref"]),
     ]
 
     # PMOS: keeper load and the vset park
     load = interleave("ABBA", {"A": ("kmirror", "kmirror"), "B": ("kmirror", "vset")}, "vdd")
     keeper_load = islands_of(load, 16000, 8000) + [chain(4000, 500, [("ready", ["vset", "vref"])])]
 
-    # PMOS: xpa and xpb with xpo's four halves around them, their small copies, comparator load, gate switch
+    # PMOS: comparator load, gate switch, small copies of the mirror, then xpa and xpb with xpo's four halves
+    # around them
     mirror = interleave("AOOBBOOA", {"A": ("pmirror", "pmirror"), "O": ("pmirror", "nbias"),
                                      "B": ("pmirror", "ncore")}, "vdd")
-    mirrors = (islands_of(mirror, 4000, 4000)
-               + [(420, [4000, 4000, 350], ["pmirror", "pmirror", "held"], ["aged", "vdd", "pull_mid", "pull_on"]),
-                  chain(2000, 2000, [("cmp_mirror", ["cmp_mirror", "vdd"]), ("cmp_mirror", ["vdd", "cmp"])]),
-                  chain(4000, 1000, [("ready", ["gate", "vdd"]), ("ready", ["vdd", "gate"])])])
+    mirrors = ([chain(2000, 2000, [("cmp_mirror", ["cmp", "vdd"]), ("cmp_mirror", ["vdd", "cmp_mirror"])]),
+                chain(4000, 1000, [("ready", ["gate", "vdd"]), ("ready", ["vdd", "gate"])]),
+                (420, [350, 4000, 4000], ["held", "pmirror", "pmirror"], ["pull_on", "pull_mid", "vdd", "aged"])]
+               + islands_of(mirror, 4000, 4000))
 
-    # PMOS: start-up stack over two rows, then the logic
+    # PMOS: start-up stack over two rows, the logic ahead of its lower part
     stack_top = [(420, 20000, ["nbias"] * 3, ["vdd", "leak1", "leak2", "leak3"])]
     stack_bottom = [
-        (420, 20000, ["nbias"] * 2, ["leak3", "leak4", "hold"]),
         (840, 350, ["low", "hold", "hold", "low", "fresh"], ["run", "run_mid", "vdd", "start_mid", "start_n",
                                                               "start_mid"]),
         (420, [1000, 1000], ["aged", "cmp"], ["fresh", "vdd", "cell_ok_n"]),
@@ -486,14 +487,15 @@ def draw_bias():
         (420, 350, ["start_n", "hold"], ["start", "vdd", "ready"]),
         (420, 350, ["pull_on"], ["pull_off", "vdd"]),
         (1000, 500, ["cell_ok"], ["low", "vdd"], "pfet_01v8"),
+        (420, 20000, ["nbias"] * 2, ["leak3", "leak4", "hold"]),
     ]
     pmos = [
         ("pfet_01v8_lvt", keeper_load, ["kmirror", "ready"], ["vdd", "kmirror", "vset", "vref"]),
         ("pfet_01v8_lvt", mirrors, ["pmirror", "held", "cmp_mirror", "ready"],
-         ["vdd", "pmirror", "nbias", "ncore", "aged", "pull_on", "cmp_mirror", "cmp", "gate"]),
+         ["vdd", "gate", "aged", "pull_on", "cmp", "cmp_mirror", "pmirror", "nbias", "ncore"]),
         ("pfet_01v8_lvt", stack_top, ["nbias"], ["vdd", "leak3"]),
         ("pfet_01v8_lvt", stack_bottom,
-         ["nbias", "low", "hold", "fresh", "aged", "cmp", "cell_ok_n", "run", "start_n", "pull_on", "cell_ok"],
+         ["nbias", "cell_ok", "low", "fresh", "hold", "aged", "cmp", "cell_ok_n", "run", "start_n", "pull_on"],
          ["leak3", "hold", "run", "vdd", "start_mid", "start_n", "fresh", "cell_ok_n", "cell_ok", "held", "start",
           "ready", "pull_off", "low"]),
     ]
