@@ -50,6 +50,26 @@ regulator bench simulates them from Magic's extraction (capacitance only); the b
 divider stay schematic. `signoff/core.toml` checks the three cells alone: DRC in KLayout and
 Magic, LVS in netgen, and one block bench each on the extracted netlist.
 
+nr_bias is drawn by the same script and checked alone in `signoff/core.toml` too, but the
+regulator benches still simulate its schematic. Its mirror pair (xpa, xpb, with xpo's halves
+around them) and its K = 4 pair (xnb among the four xna units) are common-centroid, and each
+resistor row has a dummy body at both ends, shorted and tied to vss. The MIM capacitors sit over
+the resistor rows. The cell is 121 x 102 um (0.0123 mm²) against a plan of about 0.004 mm² for
+the devices. The two resistor rows take 0.0023 mm², the met3 channel 0.002 mm² and the
+transistor rows 0.0065 mm², most of it in the met2 tracks that take each net from its devices to
+the channel. Its block bench ramps the cell in 10 us and measures the unit current and the
+release of run:
+
+| Corner | Unit current (uA) | run rises (us from the ramp's start) |
+|---|---|---|
+| typical | 1.066 | 10.06 |
+| slow | 0.819 | 12.34 |
+| fast | 1.464 | 8.40 |
+
+On the schematic run rises 0.46 to 1.36 us earlier (9.42, 10.99 and 7.94 us), because the
+wiring adds about 50 fF to low and to the comparator's output, which slows the release delay.
+The same two capacitors added to the schematic move its typical figure to 10.00 us.
+
 ![Drawn core](doc/core_layout.png)
 
 The plot is drawn by `make layout-plot` from the GDS that `make layout` wrote on 2026-12-25 for
@@ -198,7 +218,7 @@ attempts and the runs.
 |---|---|
 | `make` | regenerates the divider and runs the regulator benches at the typical corner, then prints their table |
 | `make test` | unit tests, `signoff run` on every configuration in `signoff/`, and the pending list |
-| `make layout` | draws nr_pass, nr_fast and nr_ota with `layout/core.py` into `build/gds` |
+| `make layout` | draws nr_pass, nr_bias, nr_fast and nr_ota with `layout/core.py` into `build/gds` |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.md` |
 | `make yield` | runs the model bench at the three corners, then the trim procedure on 1,000 model draws a corner, and writes `doc/yield.md` |
 | `make datasheet` | runs the benches behind the datasheet's curves at the three corners and draws them into `doc/datasheet/` |
