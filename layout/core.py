@@ -8,6 +8,9 @@ from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from northrail.divider import CODES, UNITS, UNITS_BELOW_CODE0  # noqa: E402
+
 TECH = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech"
 
 
@@ -329,6 +332,263 @@ def stage(d, x, base, nmos, pmos, ports):
     return d.cell
 
 
+# Divider sizes in nm. String units sit on a grid of 1.62 by 8.84 um, and a slot of two grid
+# columns holds a pair of tap switches with their select gates below them.
+UNIT = (1410, 4220)     # res_high_po body, width and length
+HEAD = 2160             # contact head at each end of a unit
+GRID = (1620, 8840)
+SLOT = 2 * GRID[0]
+TRACK_PITCH = 400
+
+
+def precision_unit(d, x, y):
+    """A res_high_po unit with its lower left corner at (x, y), two 0.19 by 2 um slots in
+    each head and the heads covered in li1."""
+    width, length = UNIT
+    top = y + 2 * HEAD + length
+    d.box("poly", x, y, x + width, top)
+    d.box("poly.res", x, y + HEAD, x + width, top - HEAD)
+    for bottom in (y, top - HEAD):
+        for left in (255, 965):
+            d.box("licon1", x + left, bottom + 80, x + left + 190, bottom + HEAD - 80)
+        d.box("li1", x, bottom, x + width, bottom + HEAD)
+
+
+def string_order(columns, rows, left):
+    """Grid places (row, column) of the string from its top end, with the spare places after it.
+
+    Row 0 is walked whole from left to right and holds the taps. The columns above it are walked
+    up and down, those left of column `left` before row 0 and the others after it, so both ends
+    of the string lie on the top edge. left must be odd."""
+    order = []
+    for k, column in enumerate(range(left - 1, -1, -1)):
+        order += [(row, column) for row in (range(rows - 1, 0, -1) if k % 2 == 0 else range(1, rows))]
+    order += [(0, column) for column in range(columns)]
+    for k, column in enumerate(range(columns - 1, left - 1, -1)):
+        order += [(row, column) for row in (range(1, rows) if k % 2 == 0 else range(rows - 1, 0, -1))]
+    return order
+
+
+def entries(order):
+    """The head (0 bottom, 1 top) through which the string enters each place."""
+    sides = [1 if order[1][0] < order[0][0] else 0]
+    for (row, _), (next_row, _) in zip(order, order[1:]):
+        leave = 1 - sides[-1]
+        if next_row != row:
+            assert leave == (next_row > row)
+            sides.append(1 - leave)
+        else:
+            sides.append(leave)
+    return sides
+
+
+def contacts(d, x, y0, y1, metal=True):
+    """A column of licons centred on x between y0 and y1 under li1, with mcons and met1 over them."""
+    _, bottom, _, top = d.cuts("licon1", x - 85, y0, x + 85, y1, 170, 170)
+    d.box("li1", x - 85, bottom - 80, x + 85, top + 80)
+    if metal:
+        _, bottom, _, top = d.cuts("mcon", x - 85, bottom, x + 85, top, 170, 190)
+        d.box("met1", x - 115, bottom - 60, x + 115, top + 60)
+
+
+def mcon_at(d, x, y):
+    d.box("mcon", x - 85, y - 85, x + 85, y + 85)
+    d.box("met1", x - 115, y - 145, x + 115, y + 145)
+
+
+def via1_at(d, x, y):
+    """A via with its met1 long in y and its met2 long in x, to fit a met2 track."""
+    d.box("via", x - 75, y - 75, x + 75, y + 75)
+    d.box("met1", x - 130, y - 160, x + 130, y + 160)
+    d.box("met2", x - 160, y - 130, x + 160, y + 130)
+
+
+def gate_pad(d, x, y):
+    """A poly pad 270 by 330 nm with its licon, li1, mcon and met1."""
+    d.box("poly", x - 135, y - 165, x + 135, y + 165)
+    d.box("licon1", x - 85, y - 85, x + 85, y + 85)
+    d.box("li1", x - 85, y - 165, x + 85, y + 165)
+    mcon_at(d, x, y)
+
+
+def tap_rail(d, x0, x1, y, implant):
+    """A tap strip 410 nm high under a li1 rail and no metal, so that met1 can cross it."""
+    d.box("tap", x0, y, x1, y + 410)
+    d.box(implant, x0 - 125, y - 125, x1 + 125, y + 535)
+    d.cuts("licon1", x0 + 60, y + 120, x1 - 60, y + 290, 170, 170)
+    d.box("li1", x0, y + 40, x1, y + 370)
+
+
+def gate_rows(y, tracks):
+    """Heights of a decoder stack from its lower ptap rail up: NAND NMOS, input tracks on met2,
+    NAND PMOS, ntap rail, inverter PMOS, inverter NMOS and the upper ptap rail."""
+    rows = {"low_tap": y, "nand_n": y + 710}
+    rows["tracks"] = [rows["nand_n"] + 1115 + TRACK_PITCH * t for t in range(tracks)]
+    rows["nand_p"] = rows["tracks"][-1] + 325
+    rows["ntap"] = rows["nand_p"] + 1140
+    rows["inv_p"] = rows["ntap"] + 710
+    rows["pad"] = rows["inv_p"] + 1190
+    rows["inv_n"] = rows["inv_p"] + 1540
+    rows["high_tap"] = rows["inv_n"] + 720
+    return rows
+
+
+def gate_stack(d, x0, x1, rows):
+    """Rails, wells and implants of a decoder stack between x0 and x1."""
+    tap_rail(d, x0, x1, rows["low_tap"], "psdm")
+    tap_rail(d, x0, x1, rows["ntap"], "nsdm")
+    tap_rail(d, x0, x1, rows["high_tap"], "psdm")
+    for name, height, implant in (("nand_n", 840, "nsdm"), ("nand_p", 840, "psdm"), ("inv_p", 840, "psdm"),
+                                  ("inv_n", 420, "nsdm")):
+        d.box(implant, x0 - 125, rows[name] - 125, x1 + 125, rows[name] + height + 125)
+    d.box("nwell", x0 - 180, rows["nand_p"] - 200, x1 + 180, rows["inv_p"] + 1190)
+    d.box("lvtn", x0 - 125, rows["nand_p"] - 180, x1 + 125, rows["inv_p"] + 1020)
+    # poly contacts of the inputs and of the inverter gates
+    d.box("npc", x0, rows["nand_n"] + 890, x1, rows["nand_p"] - 50)
+    d.box("npc", x0, rows["pad"] - 265, x1, rows["pad"] + 265)
+
+
+def inverter(d, rows, gate, output):
+    """Gate line of a decoder inverter at x = gate, and the contacts of its output strips at x = output."""
+    ni, pi, pad = rows["inv_n"], rows["inv_p"], rows["pad"]
+    d.box("poly", gate - 75, pad, gate + 75, ni + 550)
+    d.box("poly", gate - 175, pi - 130, gate + 175, pad)
+    gate_pad(d, gate, pad)
+    d.box("licon1", output - 85, ni + 125, output + 85, ni + 295)
+    d.cuts("licon1", output - 85, pi + 60, output + 85, pi + 780, 170, 170)
+    d.box("li1", output - 85, pi + 85, output + 85, ni + 375)
+
+
+def port(d, net, x, y, start="met1"):
+    """A met3 pad with its label, over a via stack from met1 or met2."""
+    if start == "met1":
+        d.box("via", x - 75, y - 75, x + 75, y + 75)
+        d.box("met1", x - 130, y - 160, x + 130, y + 160)
+    d.box("met2", x - 300, y - 300, x + 300, y + 300)
+    d.box("via2", x - 100, y - 100, x + 100, y + 100)
+    d.box("met3", x - 300, y - 300, x + 300, y + 300)
+    d.label(net, x, y)
+
+
+def input_line(d, x, rows, track):
+    """A NAND input: one poly line through both stacks of the NAND, picked up on its track."""
+    nn, pn, y = rows["nand_n"], rows["nand_p"], rows["tracks"][track]
+    d.box("poly", x - 175, pn - 130, x + 175, pn + 970)
+    d.box("poly", x - 75, nn - 130, x + 75, pn - 130)
+    gate_pad(d, x, y)
+    via1_at(d, x, y)
+    # a pad on the top track would leave a notch under the wider PMOS gate
+    if pn - 130 - (y + 165) < 210:
+        d.box("poly", x - 135, y, x + 135, pn - 130)
+
+
+def select_pair(d, x, rows, switch, codes):
+    """Two select gates (NAND and inverter) mirrored about the middle of a slot. Each drives the gate
+    of the tap switch above it, and codes holds the codes of the left and the right one."""
+    nn, pn, ni, pi, pad = (rows[name] for name in ("nand_n", "nand_p", "inv_n", "inv_p", "pad"))
+
+    # supply strips on the middle line, shared by both gates
+    d.box("diff", x + 195, nn, x + 3045, nn + 840)
+    d.box("diff", x + 775, pi, x + 2465, pi + 840)
+    d.box("diff", x + 775, ni, x + 2465, ni + 420)
+    middle = x + SLOT // 2
+    for y0, y1, rail, inner in ((nn + 60, nn + 780, rows["low_tap"] + 40, nn + 755),
+                                (pn + 60, pn + 780, rows["ntap"] + 370, pn + 85),
+                                (pi + 60, pi + 780, rows["ntap"] + 40, pi + 755),
+                                (ni + 125, ni + 295, rows["high_tap"] + 370, ni + 45)):
+        contacts(d, middle, y0, y1, metal=False)
+        d.box("li1", middle - 85, min(rail, inner), middle + 85, max(rail, inner))
+
+    for side, code in enumerate(codes):
+        def at(a):
+            return x + a if side else x + SLOT - a
+
+        def box(layer, a, y0, b, y1):
+            d.box(layer, min(at(a), at(b)), y0, max(at(a), at(b)), y1)
+
+        # inverter and its output up to the switch gate
+        inverter(d, rows, at(2000), at(2340))
+        mcon_at(d, at(2340), ni + 210)
+        box("met1", 2225, ni + 65, 2455, switch - 250)
+        box("licon1", 2255, switch - 480, 2425, switch - 310)
+        box("li1", 2255, switch - 560, 2425, switch - 230)
+        mcon_at(d, at(2340), switch - 395)
+
+        # NAND output to the inverter gate on a met1 line at the slot's edge
+        contacts(d, at(2900), nn + 60, nn + 780, metal=False)
+        contacts(d, at(2360), pn + 60, pn + 780, metal=False)
+        mcon_at(d, at(2900), nn + 420)
+        mcon_at(d, at(2360), pn + 420)
+        box("met1", 2785, nn + 275, 3090, nn + 565)
+        box("met1", 2245, pn + 275, 3090, pn + 565)
+        box("met1", 2950, nn + 275, 3090, pad + 115)
+        box("met1", 1855, pad - 115, 3090, pad + 115)
+
+        # low predecode input nearer the middle, high one outside
+        for centre, track in ((2040, code % 4), (2680, 4 + code // 4)):
+            input_line(d, at(centre), rows, track)
+
+
+def predecode(d, x, rows, inputs, target):
+    """A predecode AND of two or three trim literals in a slot, drawn as a NAND and an inverter.
+    inputs holds the tracks of the literals from the vss end of the NMOS stack. The output goes up
+    on met1 to the track at height target in the stack above."""
+    nn, pn, ni, pi, pad = (rows[name] for name in ("nand_n", "nand_p", "inv_n", "inv_p", "pad"))
+    count = len(inputs)
+    nand_out = 1525 + 640 * (count - 2)
+    d.box("diff", x + 200, pn, x + 490 + 640 * count, pn + 840)
+    d.box("diff", x + 300, nn, x + nand_out + 145, nn + 840)
+    slot_inverter(d, x, rows)
+
+    # NMOS in series from vss, PMOS in parallel on strips that alternate between vdd and the output
+    contacts(d, x + 445, nn + 60, nn + 780, metal=False)
+    d.box("li1", x + 360, rows["low_tap"] + 40, x + 530, nn + 755)
+    contacts(d, x + nand_out, nn + 60, nn + 780, metal=False)
+    mcon_at(d, x + nand_out, nn + 420)
+    d.box("met1", x + nand_out - 115, nn + 275, x + 2740, nn + 565)
+    for strip in range(count + 1):
+        centre = x + 345 + 640 * strip
+        contacts(d, centre, pn + 60, pn + 780, metal=False)
+        if strip % 2:
+            mcon_at(d, centre, pn + 420)
+        else:
+            d.box("li1", centre - 85, pn + 85, centre + 85, rows["ntap"] + 370)
+    d.box("met1", x + 870, pn + 275, x + 2740, pn + 565)
+    d.box("met1", x + 2600, nn + 275, x + 2740, pad + 115)
+    d.box("met1", x + 1165, pad - 115, x + 2740, pad + 115)
+    for k, track in enumerate(inputs):
+        input_line(d, x + 665 + 640 * k, rows, track)
+
+    mcon_at(d, x + 1620, ni + 210)
+    d.box("met1", x + 1505, ni + 65, x + 1735, target + 160)
+    via1_at(d, x + 1620, target)
+
+
+def slot_inverter(d, x, rows):
+    """The inverter of a predecode or trim slot, with its supply strips on the rails."""
+    ni, pi = rows["inv_n"], rows["inv_p"]
+    d.box("diff", x + 915, ni, x + 1765, ni + 420)
+    d.box("diff", x + 815, pi, x + 1765, pi + 840)
+    inverter(d, rows, x + 1280, x + 1620)
+    contacts(d, x + 1060, ni + 125, ni + 295, metal=False)
+    d.box("li1", x + 975, ni + 45, x + 1145, rows["high_tap"] + 370)
+    contacts(d, x + 960, pi + 60, pi + 780, metal=False)
+    d.box("li1", x + 875, rows["ntap"] + 40, x + 1045, pi + 755)
+
+
+def trim_inverter(d, x, rows, bit):
+    """Inverter from the trim input's track to its complement's track, both on met1 lines."""
+    slot_inverter(d, x, rows)
+    pad, pi = rows["pad"], rows["inv_p"]
+    trim, complement = rows["tracks"][2 * bit], rows["tracks"][2 * bit + 1]
+    via1_at(d, x + 370, trim)
+    d.box("met1", x + 300, trim, x + 440, pad + 115)
+    d.box("met1", x + 300, pad - 115, x + 1395, pad + 115)
+    mcon_at(d, x + 1620, pi + 420)
+    d.box("met1", x + 1505, complement - 160, x + 1735, pi + 565)
+    via1_at(d, x + 1620, complement)
+
+
 def draw_pass():
     # the load current leaves on 2 um tracks
     d = Drawing("nr_pass", {"gate": 0, "vout": 2000, "vdd": 4500}, {"vout": 2000, "vdd": 2000})
@@ -475,10 +735,164 @@ def draw_ota():
     return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run", "start", "pull_on"})
 
 
+def draw_divider():
+    d = Drawing("nr_divider", {})
+    columns, rows, left, bits = 48, 8, 17, 5
+    order = string_order(columns, rows, left)
+    sides = entries(order)
+    first = UNITS - UNITS_BELOW_CODE0
+    assert len(order) >= UNITS and all(order[k][0] == 0 for k in range(first - 1, first + CODES))
+
+    # Each predecode line is the AND of one literal of each of its trim bits. The lower stack
+    # carries trim k and its complement on tracks 2k and 2k + 1, the upper one the four low and
+    # eight high predecode lines in that order.
+    literal = [[2 * bit + 1 - (index >> (bit - low) & 1) for bit in range(low, low + count)]
+               for low, count in ((0, 2), (2, 3)) for index in range(2 ** count)]
+
+    # heights: predecode stack, select stack, tap switches, substrate rail, string
+    pre = gate_rows(0, 2 * bits)
+    select = gate_rows(pre["high_tap"], len(literal))
+    switch = select["high_tap"] + 1270
+    fb_y = switch + 10000
+    body_tap = switch + 20300
+    base = body_tap + 1010
+    top = base + rows * GRID[1] - 300
+    right = (columns + 1) * GRID[0] + UNIT[0]
+
+    def place(row, column):
+        return (column + 1) * GRID[0], base + row * GRID[1]
+
+    def head(row, column, side):
+        x, y = place(row, column)
+        y += side * (HEAD + UNIT[1])
+        return x, y, x + UNIT[0], y + HEAD
+
+    def join(a, b, side):
+        if a[0] != b[0]:
+            x, y = place(min(a[0], b[0]), a[1])
+            d.box("li1", x, y + GRID[1] - 300, x + UNIT[0], y + GRID[1])
+        else:
+            _, y0, x1, y1 = head(a[0], min(a[1], b[1]), side)
+            d.box("li1", x1, y0, x1 + GRID[0] - UNIT[0], y1)
+
+    def tie(x, row, column, side):
+        """mcons from the head to a met1 strap centred on x"""
+        _, y0, _, y1 = head(row, column, side)
+        d.cuts("mcon", x - 85, y0 + 200, x + 85, y1 - 200, 170, 190)
+
+    # String with a dummy column at each side. The spare places at the end of the walk are dummies
+    # too. Every dummy has both heads on vss, so Magic extracts it as a res_high_po from vss to vss
+    # and netgen drops it as shorted, which leaves the schematic without dummies.
+    for row in range(rows):
+        for column in range(-1, columns + 1):
+            precision_unit(d, *place(row, column))
+    for k in range(len(order) - 1):
+        join(order[k], order[k + 1], 1 - sides[k])
+    for column in (-1, columns):
+        for row in range(rows - 1):
+            join((row, column), (row + 1, column), 1)
+    d.box("rpm", -300, base - 300, right + 300, top + 300)
+    d.box("npc", -300, base - 300, right + 300, top + 300)
+    d.box("psdm", -300, body_tap + 400, right + 300, top + 300)
+
+    # vss straps over the dummies, and the top line that joins the spare column to the right one
+    spare = place(*order[UNITS])[0] + 705
+    d.box("met1", 400, body_tap + 40, 1010, top)
+    d.box("met1", spare - 305, head(*order[UNITS - 1], 1 - sides[UNITS - 1])[1], spare + 305, top)
+    d.box("met1", right - 1010, fb_y - 1000, right - 400, top)
+    for row in range(rows):
+        for side in (0, 1):
+            tie(705, row, -1, side)
+            tie(right - 705, row, columns, side)
+    tie(spare, *order[UNITS - 1], 1 - sides[UNITS - 1])
+    for row, column in order[UNITS:]:
+        tie(spare, row, column, 0)
+        tie(spare, row, column, 1)
+    d.box("met1", spare - 305, top - 1700, right - 400, top - 1300)
+
+    # vout from the first head
+    x0, y0, x1, y1 = head(*order[0], sides[0])
+    d.cuts("mcon", x0 + 200, y0 + 200, x1 - 200, y1 - 200, 170, 190)
+    d.box("met1", x0 + 140, y0 + 140, x1 - 140, y1 - 140)
+    port(d, "vout", (x0 + x1) // 2, (y0 + y1) // 2)
+
+    # tap switches, one pair a slot, with their taps on met1 straight up to the string
+    def slot(p):
+        return place(*order[first + 2 * p])[0]
+
+    pairs = CODES // 2
+    for p in range(pairs):
+        x = slot(p)
+        d.box("diff", x + 185, switch, x + 3055, switch + 20000)
+        for gate in (475, 1765):
+            d.box("poly", x + gate, switch - 560, x + gate + 1000, switch + 20130)
+        for strip in (330, 1620, 2910):
+            contacts(d, x + strip, switch + 60, switch + 19940)
+        via1_at(d, x + 1620, fb_y)
+        for code, strip in ((2 * p, 330), (2 * p + 1, 2910)):
+            k = first + code - 1
+            ends = [head(*order[k + n], 1 - sides[k]) for n in (0, 1)]
+            x0, y0, x1, y1 = next(box for box in ends if box[0] + 100 <= x + strip <= box[2] - 100)
+            d.box("met1", x + strip - 115, switch + 19000, x + strip + 115, y1 - 140)
+            tie(x + strip, *order[k + (x0 != ends[0][0])], 1 - sides[k])
+    d.box("nsdm", slot(0) + 60, switch - 125, slot(pairs - 1) + 3180, switch + 20125)
+    d.box("lvtn", slot(0) + 5, switch - 180, slot(pairs - 1) + 3235, switch + 20180)
+    d.box("npc", slot(0) + 375, switch - 660, slot(pairs - 1) + 2865, switch - 210)
+    tap_rail(d, 200, right - 200, body_tap, "psdm")
+
+    # fb on met2 over the switches between two vss lines, away from every vdd wire
+    fb_end = right - 3800
+    d.box("met2", slot(0) + 1490, fb_y - 200, fb_end, fb_y + 200)
+    for y in (fb_y - 800, fb_y + 800):
+        d.box("met2", 400, y - 200, right - 400, y + 200)
+        via1_at(d, 705, y)
+        via1_at(d, right - 705, y)
+    port(d, "fb", fb_end - 300, fb_y, "met2")
+    port(d, "vss", fb_end + 1000, fb_y + 800, "met2")
+
+    # decoder: predecode and trim inverters in the lower stack, select gates in the upper one
+    x_end = slot(pairs) + SLOT + 200
+    gate_stack(d, 200, x_end, pre)
+    gate_stack(d, 200, x_end, select)
+    for p in range(pairs):
+        select_pair(d, slot(p), select, switch, (2 * p, 2 * p + 1))
+    d.box("diff", slot(0) + 95, select["nand_p"], slot(pairs - 1) + 3145, select["nand_p"] + 840)
+    for p in range(pairs + 1):
+        x = slot(p) + (240 if p == 0 else -240 if p == pairs else 0)
+        contacts(d, x, select["nand_p"] + 60, select["nand_p"] + 780, metal=False)
+        d.box("li1", x - 85, select["nand_p"] + 85, x + 85, select["ntap"] + 370)
+    for y in select["tracks"]:
+        d.box("met2", slot(0) + 200, y - 130, slot(pairs - 1) + SLOT - 200, y + 130)
+
+    for p, inputs in enumerate(literal):
+        predecode(d, slot(p), pre, inputs, select["tracks"][p])
+    for bit in range(bits):
+        trim_inverter(d, slot(len(literal) + bit), pre, bit)
+
+    # trim pins at the right, staggered because a pad is higher than two tracks
+    for t, y in enumerate(pre["tracks"]):
+        end = slot(pairs) + SLOT - 200 if t % 2 else x_end + 600 + 1300 * (t // 2 % 2)
+        d.box("met2", slot(0) + 200, y - 130, end, y + 130)
+        if t % 2 == 0:
+            port(d, f"trim{t // 2}", end - 300, y, "met2")
+
+    # supply straps at the left, vss from the dummy column down through every ptap rail and vdd
+    # through both ntap rails
+    d.box("met1", 400, pre["low_tap"] + 40, 1010, body_tap + 370)
+    for y in (pre["low_tap"], pre["high_tap"], select["high_tap"], body_tap):
+        d.cuts("mcon", 435, y + 120, 975, y + 290, 170, 190)
+    d.cuts("mcon", right - 975, body_tap + 120, right - 435, body_tap + 290, 170, 190)
+    d.box("met1", 2400, pre["ntap"] + 40, 3010, select["ntap"] + 370)
+    for y in (pre["ntap"], select["ntap"]):
+        d.cuts("mcon", 2435, y + 120, 2975, y + 290, 170, 190)
+    port(d, "vdd", 2705, (pre["ntap"] + select["ntap"]) // 2)
+    return d.cell
+
+
 def main(folder="build/gds"):
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (draw_pass(), draw_fast(), draw_ota()):
+    for cell in (draw_pass(), draw_fast(), draw_ota(), draw_divider()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
         library.write_gds(out / f"{cell.name}.gds")
