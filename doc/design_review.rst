@@ -13,7 +13,7 @@ found R3-1 to R3-4. The change that answered R3-1 (an adaptive sink on vout) was
 was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). A
 review of the finished specification found R4-1 to R4-6. The change that answered R4-2 and the
 restart (an under-voltage freeze of the slow loop) was reviewed before it was built (SE-1 to SE-9),
-and its runs found RUN-7 to RUN-9. The table keeps each finding,
+and its runs found RUN-7 to RUN-10. The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -512,3 +512,11 @@ stands in ``signoff/pending``.
      - Serious
      - The two halves of each sample run apart, a few seconds each.
      - ``model`` (rows ``model_agreement``, ``model_noise_ratio``) at every corner
+   * - RUN-10
+     - The model bench's code sweep stopped 6.8 mV off the operating point at one point (slow, code
+       3, 500 uA), while the other 63 agreed within 1 uV. gmin stepping, which finishes most points
+       of the sweep, ended there inside the default reltol with fb 4.9 mV under vref.
+     - Serious
+     - The code sweep runs at reltol 1e-4 (nr_bias failure notes). In the clean-clone CI run on
+       commit 8b4698f the row reads 0.00023 mV at worst.
+     - ``model`` (row ``model_agreement``) at every corner
