@@ -13,7 +13,8 @@ found R3-1 to R3-4. The change that answered R3-1 (an adaptive sink on vout) was
 was built (CR3-1 to CR3-6), and the pass device's new width together with it (CR4-1 and CR4-2). A
 review of the finished specification found R4-1 to R4-6. The change that answered R4-2 and the
 restart (an under-voltage freeze of the slow loop) was reviewed before it was built (SE-1 to SE-9),
-and its runs found RUN-7 to RUN-10. The table keeps each finding,
+and its runs found RUN-7 to RUN-10. The floorplan of the whole macro was read by a reviewer
+before the top level was drawn (FP-1 to FP-10). The table keeps each finding,
 what was done about it, and the bench or run that covers it. Bench names are those of
 ``signoff/north_rail.toml``. Where a fix did not close the case, the row says so and the figure
 stands in ``signoff/pending``.
@@ -372,9 +373,12 @@ stands in ``signoff/pending``.
      - signoff's table says "on the schematic" for every regulator row, because nr_bias and
        nr_divider have no layout, and there is no macro, LEF or area.
      - Serious
-     - Not closed here. The supply events come first, so that the circuits are frozen; the next
-       work draws both leaves and assembles the macro with its LEF.
-     - every regulator row on extracted leaves, and the macro's own configuration, once drawn
+     - Closed for the leaves. nr_bias and nr_divider are drawn, DRC and LVS clean in
+       ``signoff/core.toml`` with one block row each, and ``signoff/north_rail.toml`` simulates all
+       five leaves from their extraction. The macro, its LEF and its area are not built yet; the
+       floorplan review (FP-1 to FP-10) sets their plan, and the macro stands in
+       ``signoff/pending``.
+     - every regulator row on extracted leaves; the macro's own configuration once drawn
    * - R4-2
      - Start-up, slow, code 16, 0 pF: vset waits near vss until about 17 us while vout rests near
        0.26 V, the pass gate then swings between 0.40 and 1.15 V in bursts while vout passes 0.3 to
@@ -520,3 +524,79 @@ stands in ``signoff/pending``.
      - The code sweep runs at reltol 1e-4 (nr_bias failure notes). In the clean-clone CI run on
        commit 8b4698f the row reads 0.00023 mV at worst.
      - ``model`` (row ``model_agreement``) at every corner
+   * - FP-1
+     - In the first floorplan fb ran about 620 um of met5 and 210 um of met4 between the divider
+       at the right, the OTA and the bias, about 90 fF alone and 150 to 170 fF between vss guard
+       lines, against the 15 fF that the rows assume.
+     - Serious
+     - The macro is placed as in the reviewer's placement C: the divider and the bias flipped
+       under the OTA's port cluster, fb in met3 down the OTA's own fb column to the divider's pad
+       and one short met5 run to the bias, about 115 um and 15 fF, with no guard lines and 5 um
+       of space to other wires. The macro is not drawn yet.
+     - the macro's configuration and its extracted wiring, not built yet (``signoff/pending``)
+   * - FP-2
+     - nbias ran about 780 um of met5 and 185 um of trunk, about 100 to 160 fF against 30 fF.
+     - Degrades margin
+     - Placement C gives one met5 line from the OTA to the fast stage and a short met4 drop to
+       the bias, about 255 um and 27 fF, with no vss line at minimum space beside it.
+     - as FP-1
+   * - FP-3
+     - Every MIM top plate and its connector in the leaves is on met4, so a met5 wire over a leaf
+       couples to it. In the first floorplan fb crossed the fast stage's 50 um gate capacitor
+       (about 14 fF from gate to fb).
+     - Degrades margin
+     - The layout script must refuse an fb, vset, vref or nbias segment over leaf met4.
+       Placement C mirrors nr_fast, so that the wires between the OTA and the fast stage cross
+       its device rows and no met4.
+     - as FP-1
+   * - FP-4
+     - The port fan-out fails at nr_fast's vset, whose met3 piece lies under the leaf's met4 vout
+       wire, and a via4 pad on a 0.9 um track pitch comes 0.145 um from the next track's met4
+       riser (0.3 um needed). The trims share two columns 0.8 um apart.
+     - Serious
+     - vset's met3 is extended down its own empty column to a free landing, risers in a cluster
+       run away from each other, the trims jog to their own columns, and the layout script
+       checks every pad against the leaves' met4 before it writes the GDS.
+     - as FP-1, and DRC and LVS of the macro
+   * - FP-5
+     - The path from the pass device's drain to the vout pin must stay under 1 Ohm, and a vdd pin
+       far from nr_pass costs headroom.
+     - Minor
+     - Worked by hand: 0.12 Ohm in met1 and via1, 0.16 to 0.20 Ohm in the four met2 rows, 0.03
+       Ohm in via2, 0.05 Ohm in via3 and 0.05 to 0.1 Ohm in via4 and a short met5 plate, about
+       0.5 Ohm. The vout and vdd pins sit beside nr_pass.
+     - the macro's layout notes, when it is drawn
+   * - FP-6
+     - The Kelvin routes of vout (divider top and vsense) were not defined, and nr_fast's own vout
+       port (sink, nulling device, spike capacitors) belongs on the load side.
+     - Minor
+     - One short vout pin with both sense lines from its inner end; in placement C the divider's
+       line runs along the bottom edge and vsense rises on met4 over nr_fast's device rows.
+     - as FP-1
+   * - FP-7
+     - The macro would fail LVS against the benches' top level, which holds the two estimated
+       wire capacitors.
+     - Serious
+     - The macro gets its own schematic without them, and its row instantiates it without the
+       estimates, so that extracted wiring is not counted twice.
+     - as FP-1
+   * - FP-8
+     - Pins and LEF need their metal, grid and uses.
+     - Minor
+     - Pins on met4 and met5 pin layers with labels in the top cell, on the kit's track grid;
+       obstructions over li1 to met5 cut back around each pin; vdd USE POWER, vss USE GROUND,
+       vref USE ANALOG; the datasheet says that no SoC met5 may pass over the macro.
+     - signoff's ``lef`` check of the macro's configuration, not built yet
+   * - FP-9
+     - gate, vset, run, start, held and pull_on get top-level wiring that no corner row carries.
+     - Degrades margin
+     - Estimates for these nets go beside cwire_fb and cwire_nbias once the macro's extraction
+       gives them, with a check of the extracted macro against every estimate.
+     - as FP-1
+   * - FP-10
+     - The leaves alone cover 0.123 mm², so the macro cannot reach the 0.1 mm² aim as drawn.
+     - Minor
+     - Recorded as missed at about 0.16 mm². Reaching it would need the MIMs over the device rows
+       of nr_ota and nr_fast, which the kit allows where the rows carry no via2 or met3, with Cc
+       and the fast stage's gate capacitor moved too.
+     - the macro's area figure, not built yet

@@ -8,9 +8,9 @@ xota vdd vss vref fb ota_out nbias run start pull_on nr_ota
 xbias vdd vss vref fb nbias gate vset run start held pull_on nr_bias
 xdivider vdd vss vout fb trim0 trim1 trim2 trim3 trim4 nr_divider
 
-* estimated wire loads
-* Only the nets that reach the schematic blocks carry one; the drawn cells bring
-* their own wiring in their extraction.
+* estimated wire loads between the leaves
+* Each leaf brings its own wiring in its extraction. These two stand for the top level's,
+* as budgeted, and the macro's own extraction checks them.
 cwire_fb fb vss 15f
 cwire_nbias nbias vss 30f
 .ends

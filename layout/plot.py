@@ -12,7 +12,7 @@ from matplotlib.collections import PolyCollection
 
 from core import LAYERS
 
-CELLS = ["nr_pass", "nr_fast", "nr_ota"]
+CELLS = ["nr_pass", "nr_bias", "nr_divider", "nr_fast", "nr_ota"]
 GAP = 20
 
 # Cuts are left out, which keeps the file small
@@ -30,7 +30,7 @@ STYLE = [
 
 
 def main(folder="build/gds", out="doc/core_layout.png", note=None):
-    figure, axes = plt.subplots(figsize=(10, 5.4))
+    figure, axes = plt.subplots(figsize=(12, 4.6))
     offset = height = 0
     for name in CELLS:
         cell = gdstk.read_gds(Path(folder) / f"{name}.gds").top_level()[0]
@@ -39,12 +39,12 @@ def main(folder="build/gds", out="doc/core_layout.png", note=None):
             number, datatype = LAYERS[layer + ".drawing"]
             shapes = [p.points - (x0 - offset, y0) for p in cell.get_polygons(layer=number, datatype=datatype)]
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-        axes.text(offset + (x1 - x0) / 2, -8, f"{name}  {x1 - x0:.0f} x {y1 - y0:.0f} um", ha="center", va="top")
+        axes.text(offset + (x1 - x0) / 2, -8, f"{name}\n{x1 - x0:.0f} x {y1 - y0:.0f} um", ha="center", va="top")
         offset += x1 - x0 + GAP
         height = max(height, y1 - y0)
 
     axes.set_xlim(-5, offset - GAP + 5)
-    axes.set_ylim(-22, height + 5)
+    axes.set_ylim(-34, height + 5)
     axes.set_aspect("equal")
     axes.axis("off")
     if note:

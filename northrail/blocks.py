@@ -7,13 +7,13 @@ import numpy as np
 
 from . import divider
 from .model import LOADS_UA
+from .netlist import mosfets
 from .spice import SimulationError, printed, run
 
 VSET = 0.95
 LEVEL_SHIFT = VSET - divider.REFERENCE
 FAST_INPUT_CAP = "300f"
 NOISE_SWEEP = "dec 50 100 10k"
-SWITCH = f"m.xdivider.xswitch{divider.MID_CODE}.msky130_fd_pr__nfet_01v8_lvt"
 MISMATCH_SEEDS = range(1001, 1033)
 
 
@@ -60,8 +60,18 @@ cwire_divider fb_divider 0 15f
 """
 
 
+def switch_vector(netlist):
+    """The mid-code tap switch of xdivider, found by its nets, since an extracted cell numbers its devices afresh."""
+    found = [device for device in mosfets(Path(netlist).read_text(), "nr_divider", "xdivider")
+             if device.gate == f"select{divider.MID_CODE}" and "fb" in device.channel]
+    if len(found) != 1:
+        raise BlockError(f"nr_divider has {len(found)} switches from select{divider.MID_CODE} to fb, not one")
+    return found[0].vector
+
+
 def nominal_deck(header, netlist):
     light, heavy = LOADS_UA
+    switch = switch_vector(netlist)
     # each noise analysis leaves a spectrum plot and a total plot: noise1 and noise2, then noise3
     noise_fast = "\n".join(f"""alter iload_fast dc={load}u
 noise v(vout_fast) vset_fast {NOISE_SWEEP}
@@ -80,9 +90,9 @@ let ota_vset_v = v(vset_ota)
 print ota_vset_v
 let divider_current_a = -i(vout_divider)
 print divider_current_a
-let switch_current_a = @{SWITCH}[id]
+let switch_current_a = @{switch}[id]
 print switch_current_a
-let switch_gds_s = @{SWITCH}[gds]
+let switch_gds_s = @{switch}[gds]
 print switch_gds_s
 
 dc iload_fast {light}u {heavy}u {heavy - light}u

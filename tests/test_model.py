@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -198,3 +199,19 @@ def test_trim_procedure_on_the_model(offset):
     untrimmed, code, outputs = trim.trim(measure)
     assert untrimmed == pytest.approx(offset, abs=1e-6)
     assert trim.worst_error(outputs) <= divider.lsb(code) / 2 + 1e-6
+
+
+def test_switch_found_by_nets_in_schematic_and_extraction(tmp_path):
+    schematic = Path(__file__).resolve().parent.parent / "ip" / "nr_divider.spice"
+    assert blocks.switch_vector(schematic) == f"m.xdivider.xswitch{divider.MID_CODE}.msky130_fd_pr__nfet_01v8_lvt"
+
+    # an extracted cell numbers its devices afresh and may swap drain and source
+    extracted = tmp_path / "nr_divider.spice"
+    extracted.write_text(".subckt nr_divider vdd vss vout fb trim0 trim1 trim2 trim3 trim4\n"
+                         f"X7 fb select{divider.MID_CODE} tap{divider.MID_CODE} vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1\n"
+                         "X8 fb select3 tap3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1\n.ends\n")
+    assert blocks.switch_vector(extracted) == "m.xdivider.x7.msky130_fd_pr__nfet_01v8_lvt"
+
+    extracted.write_text(".subckt nr_divider vdd vss vout fb trim0 trim1 trim2 trim3 trim4\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.switch_vector(extracted)

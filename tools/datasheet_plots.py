@@ -368,7 +368,7 @@ def plot_layout(path):
     if not (gds / "nr_pass.gds").exists():
         raise DatasheetError("build/gds holds no layout; run make layout first")
     drawn = date.fromtimestamp(min(cell.stat().st_mtime for cell in gds.glob("*.gds"))).isoformat()
-    note = f"nr_pass, nr_fast and nr_ota from the GDS that layout/core.py wrote (make layout) on {drawn}"
+    note = f"the five leaves from the GDS that layout/core.py wrote (make layout) on {drawn}"
     subprocess.run([sys.executable, "layout/plot.py", "build/gds", str(path.relative_to(ROOT)), note], cwd=ROOT, check=True)
     check_size(path)
     return drawn
@@ -439,7 +439,7 @@ def figures_page(corners, sources, drawn):
         "",
         "![core_layout](core_layout.png)",
         "",
-        "The drawn cells (nr_pass, nr_fast and nr_ota) side by side, as layout/plot.py draws them from the",
+        "The five drawn leaves side by side, as layout/plot.py draws them from the",
         f"GDS that layout/core.py wrote (make layout) on {drawn}.",
     ]
 

@@ -41,40 +41,48 @@ removes the fast stage's offset, so the fast stage only needs speed and moderate
 
 Each leaf is one hand-written SPICE subcircuit in `ip/`, except the divider, which
 `tools/gen_divider.py` writes (the generated file says so in its first line). The top level
-`ip/north_rail.spice` wires the leaves, with estimated wire loads on the nets that reach the
-schematic bias and divider, and ties vsense to vout. It also
-has a core subcircuit with both loop-break points brought out, which the loop benches use.
+`ip/north_rail.spice` wires the leaves, with estimated loads for the top level's wiring on fb
+(15 fF) and nbias (30 fF), and ties vsense to vout. It also has a core subcircuit with both
+loop-break points brought out, which the loop benches use.
 
-The pass device, the fast stage and the OTA are drawn by `layout/core.py` (gdstk), and every
-regulator bench simulates them from Magic's extraction (capacitance only); the bias and the
-divider stay schematic. `signoff/core.toml` checks the three cells alone: DRC in KLayout and
-Magic, LVS in netgen, and one block bench each on the extracted netlist.
+All five leaves are drawn by `layout/core.py` (gdstk), and every regulator bench simulates them
+from Magic's extraction (capacitance only). `signoff/core.toml` checks each leaf alone: DRC in
+KLayout and Magic, LVS in netgen, and one block bench on its extracted netlist. The leaves are not
+yet assembled into a top cell, so the macro has no layout, LEF or area of its own (see the pending
+list).
 
-nr_bias is drawn by the same script and checked alone in `signoff/core.toml` too, but the
-regulator benches still simulate its schematic. Its mirror pair (xpa, xpb, with xpo's halves
-around them) and its K = 4 pair (xnb among the four xna units) are common-centroid, and each
-resistor row has a dummy body at both ends, shorted and tied to vss. The MIM capacitors sit over
-the resistor rows. The cell is 121 x 102 um (0.0123 mm²) against a plan of about 0.004 mm² for
-the devices. The two resistor rows take 0.0023 mm², the met3 channel 0.002 mm² and the
-transistor rows 0.0065 mm², most of it in the met2 tracks that take each net from its devices to
-the channel. Its block bench ramps the cell in 10 us and measures the unit current and the
-release of run:
+| Leaf | Size (um) | Area (mm²) | Drawn as |
+|---|---|---|---|
+| nr_pass | 23 x 53 | 0.0012 | eight instances of 16 fingers, two to a row |
+| nr_fast | 152 x 185 | 0.0280 | MIMs at the left, resistors and device rows at the right |
+| nr_ota | 250 x 288 | 0.0720 | MIMs at the left (Cc and its copy 100 x 100 um each), device rows at the right |
+| nr_bias | 121 x 102 | 0.0123 | mirror and K = 4 pair common-centroid, resistor rows with dummies, MIMs over the resistors |
+| nr_divider | 81 x 114 | 0.0093 | 380 units in a 48 by 8 array with dummy columns, tap switches under the tap row, decoder below |
 
-| Corner | Unit current (uA) | run rises (us from the ramp's start) |
-|---|---|---|
-| typical | 1.066 | 10.06 |
-| slow | 0.819 | 12.34 |
-| fast | 1.464 | 8.40 |
+The leaves add up to 0.123 mm², over the 0.1 mm² aimed at for the macro, because nr_ota and
+nr_fast keep their MIMs beside their devices. In nr_bias the mirror pair (xpa, xpb, with xpo's
+halves around them) and the K = 4 pair (xnb among the four xna units) are common-centroid, and
+each resistor row has a dummy body at both ends, shorted and tied to vss. In nr_divider every unit
+is drawn alike, the taps are wired in string order from the tap plan of `northrail/divider.py`,
+and fb runs between two vss lines away from vdd.
 
-On the schematic run rises 0.46 to 1.36 us earlier (9.42, 10.99 and 7.94 us), because the
-wiring adds about 50 fF to low and to the comparator's output, which slows the release delay.
-The same two capacitors added to the schematic move its typical figure to 10.00 us.
+The two new block rows of `signoff/core.toml`, from a run of it on 2026-12-25 on the drawn leaves:
+
+| Corner | nr_bias unit current (uA) | nr_bias run rises (us from the ramp's start) | nr_divider ratio error (ppm) |
+|---|---|---|---|
+| typical | 1.066 | 10.06 | 7.38 |
+| slow | 0.819 | 12.34 | 10.63 |
+| fast | 1.464 | 8.40 | 21.08 |
+
+On the bias's schematic run rises 0.46 to 1.36 us earlier (9.42, 10.99 and 7.94 us), because the
+wiring adds about 50 fF to low and to the comparator's output, which slows the release delay. A
+tap drawn one unit off would read about 3900 ppm in the divider's row, and LVS would not see it,
+because it merges the series units (the planted layout fault shows this).
 
 ![Drawn core](doc/core_layout.png)
 
-The plot is drawn by `make layout-plot` from the GDS that `make layout` wrote on 2026-12-25 for
-the halved pass device and the fast stage with its adaptive sink. The clean-clone CI run of that
-day drew the same cells from the same script and checked them.
+The plot is drawn by `make layout-plot` from the GDS of the five leaves that `make layout` wrote
+on 2026-12-25 from this version of the script.
 
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
@@ -207,13 +215,30 @@ change also moved the dropout at 500 uA from 53.8 mV to the figure in the table,
 The design review (SE-1 to SE-9) and the failure notes of nr_bias, nr_ota and nr_fast record the
 attempts and the runs.
 
+## CI time
+
+`.ci/run` is budgeted at 30 minutes on 8 cores and takes longer. The table gives the clean-clone
+CI run on commit 8b4698f (bias and divider on their schematics) and AFTER_RUN. A bench's time
+runs from its first file to its last, so it includes the time its runs waited for a free core.
+signoff starts the benches in the order of the rows, and the model bench, whose row is the last
+of the locked ones, starts about 16 minutes in.
+
+| Part | 8b4698f | AFTER_COMMIT |
+|---|---|---|
+AFTER_TABLE
+
+The model bench is the long pole. Its code sweep falls back to gmin stepping at most of its 64
+points and takes about 8 minutes at the slow corner, and its 32 mismatch samples at two blocks
+each take about 5 minutes more. The divider's planted fault reran it at all three corners (933 s).
+The whole run stays over budget, and the pending list says so.
+
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make` | regenerates the divider and runs the regulator benches at the typical corner, then prints their table |
 | `make test` | unit tests, `signoff run` on every configuration in `signoff/`, and the pending list |
-| `make layout` | draws nr_pass, nr_bias, nr_fast and nr_ota with `layout/core.py` into `build/gds` |
+| `make layout` | draws the five leaves with `layout/core.py` into `build/gds` |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.md` |
 | `make yield` | runs the model bench at the three corners, then the trim procedure on 1,000 model draws a corner, and writes `doc/yield.md` |
 | `make datasheet` | runs the benches behind the datasheet's curves at the three corners and draws them into `doc/datasheet/` |

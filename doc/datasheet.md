@@ -180,19 +180,22 @@ half step of the code grid, well inside the 5 mV limit.
 
 ## Layout
 
-Only the three blocks that set the loop dynamics are drawn. The divider and the bias are not yet
-drawn, so the area of the macro is not known yet.
+All five leaves are drawn, and each passes DRC in KLayout and Magic and matches its schematic in
+netgen in `signoff run signoff/core.toml`. They are not yet assembled into one macro, so the
+macro's outline, pin positions, LEF and area are not available. The leaves alone cover
+0.123 mm², so the macro will be larger than the 0.1 mm² aimed at.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
 | nr_pass | 23.1 um | 53.1 um | 1,225 um2 |
-| nr_fast | 132.3 um | 158.8 um | 21,000 um2 |
-| nr_ota | 238.4 um | 244.7 um | 58,340 um2 |
+| nr_bias | 121.0 um | 101.7 um | 12,304 um2 |
+| nr_divider | 81.4 um | 113.9 um | 9,274 um2 |
+| nr_fast | 151.9 um | 184.7 um | 28,042 um2 |
+| nr_ota | 249.9 um | 288.2 um | 72,015 um2 |
 
 ![Drawn core](datasheet/core_layout.png)
 
-The drawn core as layout/core.py writes it (make layout, run of 2026-12-25). Each cell passes DRC in
-KLayout and Magic and matches its schematic in netgen in `signoff run signoff/core.toml`.
+The drawn leaves as layout/core.py writes them (make layout, run of 2026-12-25).
 
 ## Rows not met
 

@@ -51,5 +51,5 @@ Output against trim code from the model (lines) and the transistors (dots) at th
 
 ![core_layout](core_layout.png)
 
-The drawn cells (nr_pass, nr_fast and nr_ota) side by side, as layout/plot.py draws them from the
+The five drawn leaves side by side, as layout/plot.py draws them from the
 GDS that layout/core.py wrote (make layout) on 2026-12-25.

@@ -126,3 +126,11 @@ instead of the supply). Nothing in the supervisor had changed state, and the sam
 signoff's init (another solver path) gave 0.9012 V. We now run the code sweep at reltol 1e-4.
 With signoff's init at the slow corner it then agrees with the model within 0.23 uV at all 64
 points (a run of the codes deck alone on 2026-12-25). The sweep takes about 8 minutes there.
+
+## The drawn bias releases later
+
+On the extracted nr_bias run rises 0.46 to 1.36 us later than on the schematic, because the
+wiring adds about 50 fF each to low and to the comparator's output, and the release delay is a
+starved pull-down into low. The start-up time at the slow corner moved from 26.7 to 28.3 us
+(limit 30 us, `startup` at the slow corner on all five extracted leaves, 2026-12-25). The row is
+still met, with 1.7 us left.

@@ -37,3 +37,18 @@ the selected switch has its gate at vdd. The path holds one switch, so it reads 
 slow corner. The PMOS halves are gone, since their off gates at vdd would couple ripple too. With
 the channel capacitance off the taps the pole near 100 kHz is gone as well, and so are the
 feed-forward capacitors. Supply rejection at 1 kHz is now 69 to 79 dB over the corners.
+
+## The drawn divider hid the tap-plan fault
+
+With the divider drawn, the regulator benches simulate its extraction, whose taps come from the
+layout script's walk of the string. The planted fault that moves every tap one unit in the
+netlist generator then reached no simulated row. LVS did not catch it either, because netgen
+merges the series units and signoff does not compare resistor bodies, so a tap one unit off still
+matches (checked with `signoff extract` on the patched netlist). The fault stays in the
+regulator's configuration as a listed miss with a 'tool:' reason. A unit test now compares the
+netlist's taps with the tap plan, and it fails on the patched generator. A second planted fault
+moves the taps in the layout script, and the divider's ratio row on the extracted cell catches it
+at about 4,450 ppm (limit 1,000).
+
+The model bench found the mid-code tap switch by its instance name, which the extraction does not
+keep. It now finds the switch by its nets (gate select16, channel to fb).
