@@ -521,8 +521,10 @@ stands in ``signoff/pending``.
        3, 500 uA), while the other 63 agreed within 1 uV. gmin stepping, which finishes most points
        of the sweep, ended there inside the default reltol with fb 4.9 mV under vref.
      - Serious
-     - The code sweep runs at reltol 1e-4 (nr_bias failure notes). In the clean-clone CI run on
-       commit 8b4698f the row reads 0.00023 mV at worst.
+     - The code sweep ran at reltol 1e-4, and the clean-clone CI run on commit 8b4698f read
+       0.00023 mV at worst. With every leaf extracted the sweep stopped off again at two codes, so
+       every code now runs alone from its own operating point, as in the trim bench (nr_bias
+       failure notes).
      - ``model`` (row ``model_agreement``) at every corner
    * - FP-1
      - In the first floorplan fb ran about 620 um of met5 and 210 um of met4 between the divider

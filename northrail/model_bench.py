@@ -6,47 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, divider, model
-from .spice import ROOT, SimulationError, regulator, run, signoff_paths
+from . import blocks, divider, model, trim
+from .spice import SimulationError, regulator, run, signoff_paths
 
-LIGHT, HEAVY = model.LOADS_UA
-
-
-def bit(index):
-    """Trim bit from the swept code source; the half keeps floor() off its step at whole codes."""
-    return f"(floor((v(code)+0.5)/{2 ** index})-2*floor((v(code)+0.5)/{2 ** (index + 1)}))"
-
-
-def codes_deck(header, netlist):
-    sources = "\n".join(f"btrim{index} trim{index}_source 0 v={bit(index)}*v(vdd)\n"
-                        f"rtrim{index} trim{index}_source trim{index} 10k" for index in range(5))
-    return f"""* north-rail output over the trim codes at the trim loads
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT / 'ip' / 'north_rail.spice'}"
-
-* KLU is kept to this DC run, since it breaks .noise. At the default reltol the sweep, which
-* falls back to gmin stepping at most codes, once stopped 6.8 mV off the operating point.
-.option klu reltol=1e-4
-
-vreference vref_source 0 {divider.REFERENCE}
-rreference vref_source vref 1k
-vcode code 0 0
-{sources}
-
-vsup vdd 0 {{vdd}}
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
-iload vout 0 {LIGHT}u
-
-.control
-set num_threads=1
-save v(vout) v(code)
-dc vcode 0 {divider.CODES - 1} 1 iload {LIGHT}u {HEAVY}u {HEAVY - LIGHT}u
-set wr_singlescale
-wrdata codes.txt v(code) v(vout)
-.endc
-.end
-"""
+HEAVY = model.LOADS_UA[-1]
 
 
 def noise_deck(header, netlist):
@@ -64,23 +27,21 @@ set num_threads=1
 """
 
 
-def transistor_outputs(folder):
-    """vout by (code, load) from the codes run; every code at both loads or it fails."""
-    path = Path(folder) / "codes.txt"
-    if not path.exists():
-        raise blocks.BlockError("ngspice wrote no codes.txt")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise blocks.BlockError("codes.txt is not columns of numbers") from None
-    if data.shape != (2 * divider.CODES, 3) or not np.all(np.isfinite(data)):
-        raise blocks.BlockError(f"codes.txt holds {data.shape} values, not {divider.CODES} codes at two loads")
+def transistor_outputs(simulate):
+    """vout by (code, load), from one regulator run a code.
+
+    Each code runs alone from its own operating point, as in the trim bench. A DC sweep over the
+    codes fell back to gmin stepping at most codes and, at the slow corner, stopped 5 to 9 mV off
+    the operating point at a few of them, at the default reltol and at 1e-4 alike."""
     outputs = {}
-    for row, (_, code, vout) in enumerate(data):
-        load = model.LOADS_UA[row // divider.CODES]
-        if abs(code - row % divider.CODES) > 1e-6 or not 0.5 < vout < 1.5:
-            raise blocks.BlockError(f"codes.txt row {row} reads code {code}, vout {vout}")
-        outputs[(round(code), load)] = vout
+    for code in range(divider.CODES):
+        values = simulate(code)
+        if len(values) != len(model.LOADS_UA):
+            raise blocks.BlockError(f"code {code} gave {len(values)} outputs, not one a load")
+        for load, vout in zip(model.LOADS_UA, values):
+            if not 0.5 < vout < 1.5:
+                raise blocks.BlockError(f"code {code} at {load} uA reads vout {vout}")
+            outputs[(code, load)] = vout
     return outputs
 
 
@@ -128,8 +89,7 @@ def main():
         samples = blocks.mismatch(folder, header, netlist)
         fitted = parameters(figures, frequency, ota, divider_noise, fast, samples)
 
-        run(folder, "codes", codes_deck(header, netlist))
-        measured = transistor_outputs(folder)
+        measured = transistor_outputs(trim.Simulator(folder, header, netlist))
         run(folder, "regulator_noise", noise_deck(header, netlist))
         transistor_noise = {}
         for load in model.LOADS_UA:

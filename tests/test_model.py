@@ -168,17 +168,18 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
         blocks.spectrum(tmp_path / "garbled.txt")
 
 
-def test_codes_run_must_hold_every_code_at_both_loads(tmp_path):
-    rows = [f"{code} {code} {divider.nominal_vout(code)}" for code in range(divider.CODES)] * 2
-    (tmp_path / "codes.txt").write_text("\n".join(rows) + "\n")
-    outputs = model_bench.transistor_outputs(tmp_path)
+def test_codes_run_must_hold_every_code_at_both_loads():
+    def simulate(code):
+        return [divider.nominal_vout(code)] * 2
+
+    outputs = model_bench.transistor_outputs(simulate)
+    assert len(outputs) == 2 * divider.CODES
     assert outputs[(31, 500)] == pytest.approx(divider.nominal_vout(31))
-    (tmp_path / "codes.txt").write_text("\n".join(rows[:-1]) + "\n")
+
     with pytest.raises(blocks.BlockError):
-        model_bench.transistor_outputs(tmp_path)
-    (tmp_path / "codes.txt").write_text("\n".join(rows[:5] + ["5 6 0.95"] + rows[6:]) + "\n")
+        model_bench.transistor_outputs(lambda code: [0.95])
     with pytest.raises(blocks.BlockError):
-        model_bench.transistor_outputs(tmp_path)
+        model_bench.transistor_outputs(lambda code: [0.95, 0.0 if code == 5 else 0.95])
 
 
 def test_mismatch_header_needs_its_switch_and_seed():

@@ -134,3 +134,9 @@ wiring adds about 50 fF each to low and to the comparator's output, and the rele
 starved pull-down into low. The start-up time at the slow corner moved from 26.7 to 28.3 us
 (limit 30 us, `startup` at the slow corner on all five extracted leaves, 2026-12-25). The row is
 still met, with 1.7 us left.
+
+With all five leaves extracted, the sweep at reltol 1e-4 stopped off again at the slow corner, at
+code 11 (5.5 mV) and code 14 (9.3 mV), both at 500 uA. The model bench now runs every code alone
+from its own operating point, as the trim bench does, with `dc iload` from 50 to 500 uA. Those
+three codes then agree with the model within 0.2 uV (runs of the trim deck on the model bench's
+slow netlist, 2026-12-25). The 32 runs take about 11 minutes at the slow corner.
