@@ -1,6 +1,7 @@
 """Block testbenches of the model: the OTA, the fast loop with its pass device, and the divider."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,8 @@ LEVEL_SHIFT = VSET - divider.REFERENCE
 FAST_INPUT_CAP = "300f"
 NOISE_SWEEP = "dec 50 100 10k"
 MISMATCH_SEEDS = range(1001, 1033)
+# The model bench is the long pole of CI, so its independent runs share four cores, each in its own folder
+WORKERS = 4
 
 
 class BlockError(SimulationError):
@@ -189,17 +192,24 @@ def nominal(folder, header, netlist):
     return figures, frequency, ota, grids[0][1], {load: grid[1] for load, grid in zip(loads, grids[1:])}
 
 
+def in_parallel(task, items):
+    """task over items on WORKERS ngspice runs at a time, results in the order of items."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(task, items))
+
+
 def mismatch(folder, header, netlist):
     """OTA offset, fast offset and divider ratio of every fixed-seed mismatch sample."""
-    folder = Path(folder)
     header_text = Path(header).read_text()
-    samples = []
-    for seed in MISMATCH_SEEDS:
-        sample_header = folder / f"header_seed{seed}.spice"
+
+    def sample(seed):
+        own = Path(folder) / f"seed{seed}"
+        own.mkdir(exist_ok=True)
+        sample_header = own / "header.spice"
         sample_header.write_text(mismatch_header(header_text, seed))
-        ota = values(run(folder, f"blocks_seed{seed}_ota", mismatch_deck(sample_header, netlist, "ota")),
-                     ["ota_offset_v"])
-        fast = values(run(folder, f"blocks_seed{seed}_fast", mismatch_deck(sample_header, netlist, "fast")),
+        ota = values(run(own, "blocks_ota", mismatch_deck(sample_header, netlist, "ota")), ["ota_offset_v"])
+        fast = values(run(own, "blocks_fast", mismatch_deck(sample_header, netlist, "fast")),
                       ["fast_offset_v", "divider_ratio"])
-        samples.append({**ota, **fast})
-    return samples
+        return {**ota, **fast}
+
+    return in_parallel(sample, MISMATCH_SEEDS)

@@ -27,6 +27,13 @@ set num_threads=1
 """
 
 
+def code_outputs(folder, header, netlist, code):
+    """vout at the trim loads for one code, in the code's own folder."""
+    own = Path(folder) / f"code{code}"
+    own.mkdir(exist_ok=True)
+    return trim.parse_outputs(run(own, "regulator", trim.deck(code, header, netlist)))
+
+
 def transistor_outputs(simulate):
     """vout by (code, load), from one regulator run a code.
 
@@ -34,8 +41,7 @@ def transistor_outputs(simulate):
     codes fell back to gmin stepping at most codes and, at the slow corner, stopped 5 to 9 mV off
     the operating point at a few of them, at the default reltol and at 1e-4 alike."""
     outputs = {}
-    for code in range(divider.CODES):
-        values = simulate(code)
+    for code, values in enumerate(blocks.in_parallel(simulate, range(divider.CODES))):
         if len(values) != len(model.LOADS_UA):
             raise blocks.BlockError(f"code {code} gave {len(values)} outputs, not one a load")
         for load, vout in zip(model.LOADS_UA, values):
@@ -89,7 +95,7 @@ def main():
         samples = blocks.mismatch(folder, header, netlist)
         fitted = parameters(figures, frequency, ota, divider_noise, fast, samples)
 
-        measured = transistor_outputs(trim.Simulator(folder, header, netlist))
+        measured = transistor_outputs(lambda code: code_outputs(folder, header, netlist, code))
         run(folder, "regulator_noise", noise_deck(header, netlist))
         transistor_noise = {}
         for load in model.LOADS_UA:
