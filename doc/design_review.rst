@@ -375,7 +375,9 @@ stands in ``signoff/pending``.
      - Serious
      - Closed for the leaves. nr_bias and nr_divider are drawn, DRC and LVS clean in
        ``signoff/core.toml`` with one block row each, and ``signoff/north_rail.toml`` simulates all
-       five leaves from their extraction. The macro, its LEF and its area are not built yet; the
+       five leaves from their extraction. In the clean-clone CI run on commit c0e9b96 no row of its
+       table is on the schematic, and all 32 are met. The macro, its LEF and its area are not
+       built yet; the
        floorplan review (FP-1 to FP-10) sets their plan, and the macro stands in
        ``signoff/pending``.
      - every regulator row on extracted leaves; the macro's own configuration once drawn
@@ -531,7 +533,7 @@ stands in ``signoff/pending``.
        at the right, the OTA and the bias, about 90 fF alone and 150 to 170 fF between vss guard
        lines, against the 15 fF that the rows assume.
      - Serious
-     - The macro is placed as in the reviewer's placement C: the divider and the bias flipped
+     - The plan takes the reviewer's placement C: the divider and the bias flipped
        under the OTA's port cluster, fb in met3 down the OTA's own fb column to the divider's pad
        and one short met5 run to the bias, about 115 um and 15 fF, with no guard lines and 5 um
        of space to other wires. The macro is not drawn yet.

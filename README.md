@@ -112,8 +112,9 @@ gate at vdd and parks vset at vref, and the OTA's output stage is off. Then the 
 released and the fast stage takes vout to vset. The OTA stays frozen while the cell is below
 1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's cascode bias follows
 the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
-target. The rail is within 2 mV of its final value 12.0 to 26.7 us after the start of a 10 us
-ramp (the twelve start-up points of the clean-clone CI run of 2026-12-25).
+target. The rail is within 2 mV of its final value 13.2 to 28.3 us after the start of a 10 us
+ramp (the twelve start-up points of the clean-clone CI run on commit c0e9b96, every leaf
+extracted). The drawn bias releases about 1.6 us later than its schematic at the slow corner.
 
 When the cell later falls below 1.125 V the same detector freezes the OTA again: its first stage is
 pinned, so it cannot wind up, and its pull-down is opened, so vset keeps its charge. The pass gate
@@ -146,58 +147,65 @@ corner and how the model's spread compares with the transistors'.
 ## Results
 
 Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
-of commit 8b4698f with an empty HOME, run on 2026-12-25 after `make layout`. Every one of its 32
-rows was met, the two model rows included, both planted faults were caught, and both
-configurations ended SIGNOFF PASS. The run took 53 minutes on 8 cores. The pass device, the fast stage and the OTA are simulated from
-Magic's extraction of their layout (capacitance only); the bias and the divider are schematic.
-So every row below mixes extracted and schematic blocks, which the Netlist column calls
-"extracted core". The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, resistors and
-capacitors high) and fast (ff, 1.5 V, 70 C, low). Unmet rows stand in `signoff/pending` with
-their reasons.
+of commit c0e9b96 with an empty HOME, run on 2026-12-25. Every one of its 32 rows was met. The hold-switch fault was caught; the divider's generator fault was not, and stands in the pending list with its reason. `signoff/core.toml` ended SIGNOFF PASS and `signoff/north_rail.toml` SIGNOFF OPEN on that one item, and the run exited 0 after 53 minutes on 8 cores. Every leaf is simulated
+from Magic's extraction of its layout (capacitance only), which the Netlist column calls
+"extracted leaves"; the top level's wiring between the leaves is the estimate on fb and nbias,
+since the macro is not drawn yet. The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V,
+0 C, resistors and capacitors high) and fast (ff, 1.5 V, 70 C, low). Unmet items stand in
+`signoff/pending` with their reasons.
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.298 mV (fast) | extracted core | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.91 mV (typical) | extracted core | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.2 to 4.3 mV | extracted core | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.3 mV (fast, 100 pF) | extracted core | met |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.6 mV (fast, 0 pF) | extracted core | met |
-| Undershoot, stretch (at most 40 mV) | 67.3 mV (fast, 100 pF) | extracted core | stretch missed |
-| Settling to 2 mV after either edge (at most 10 us) | 2.36 us (slow, 100 pF) | extracted core | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 53.2 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 71.0 deg (fast, 50 uA, 100 pF) | extracted core | met |
-| Dropout at 500 uA, slow corner (at most 200 mV) | 99.9 mV | extracted core | met |
-| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.7 dB (slow, 1.25 V) | extracted core | met |
-| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.4 uA | extracted core | met; stretch missed |
-| Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted core | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.016 V (typical, 100 pF, code 31) | extracted core | met |
-| Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted core | met |
-| Bias resistor voltage after start-up (at least 10 mV) | 44.5 mV (slow) | extracted core | met |
-| Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.00023 mV (slow) | model and extracted core | met |
+| Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.301 mV (fast) | extracted leaves | met |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.83 mV (fast) | extracted leaves | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.6 to 4.6 mV | extracted leaves | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.1 mV (fast, 100 pF) | extracted leaves | met |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.7 mV (fast, 0 pF) | extracted leaves | met |
+| Undershoot, stretch (at most 40 mV) | 67.1 mV (fast, 100 pF) | extracted leaves | stretch missed |
+| Settling to 2 mV after either edge (at most 10 us) | 2.39 us (slow, 100 pF) | extracted leaves | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 53.9 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 69.9 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
+| Dropout at 500 uA, slow corner (at most 200 mV) | 99.7 mV | extracted leaves | met |
+| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.8 dB (slow, 1.25 V) | extracted leaves | met |
+| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.6 uA | extracted leaves | met; stretch missed |
+| Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted leaves | met |
+| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.015 V (fast, 100 pF, code 31) | extracted leaves | met |
+| Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
+| Bias resistor voltage after start-up (at least 10 mV) | 44.4 mV (slow) | extracted leaves | met |
+| Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.0077 mV (fast) | model and extracted leaves | met |
 
 The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 53.5 deg (fast, 100 pF) | extracted core | met |
-| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 61.7 deg (fast) | extracted core | met |
-| Slow-loop phase margin with no external load (at least 45 deg) | 69.7 deg (fast, 100 pF) | extracted core | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.035 V (fast, 100 pF, code 31) | extracted core | met |
-| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.010 mV (slow, 100 pF, code 31) | extracted core | met |
-| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF (at most 30 us) | 26.7 us (slow, 0 pF, code 31) | extracted core | met |
-| Output at 1.1 V of supply, where the OTA is frozen, against 1.5 V, 500 uA, slow (at most 10 mV) | 6.4 mV | extracted core | met |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000007 mV | extracted core | met |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 53.5 deg (fast, 100 pF) | extracted leaves | met |
+| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 62.6 deg (fast) | extracted leaves | met |
+| Slow-loop phase margin with no external load (at least 45 deg) | 69.3 deg (fast, 100 pF) | extracted leaves | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.038 V (fast, 100 pF, code 31) | extracted leaves | met |
+| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.005 mV (slow, 100 pF, code 16) | extracted leaves | met |
+| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF (at most 30 us) | 28.3 us (slow, 100 pF, code 31) | extracted leaves | met |
+| Output at 1.1 V of supply, where the OTA is frozen, against 1.5 V, 500 uA, slow (at most 10 mV) | 6.4 mV | extracted leaves | met |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000006 mV | extracted leaves | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.108 V | extracted nr_pass | met |
-| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted core | met |
+| Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted leaves | met |
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -58.0 dB (fast) | extracted nr_ota | met |
-| Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | schematic | met |
-| Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | schematic | met |
-| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.991 (slow) | model and extracted core | met |
+| Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | extracted leaves | met |
+| Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | extracted leaves | met |
+| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.990 (slow) | model and extracted leaves | met |
 
-`signoff run signoff/core.toml` checks the drawn cells alone: zero DRC errors in KLayout and
-Magic, an LVS match for nr_pass, nr_fast and nr_ota, and one extracted block bench each (pass
-gate floor 0.108 V, fast-stage DC gain 34.7 dB at worst against 34 dB, OTA open-loop gain
-109.2 dB at worst against 70 dB), from the same CI run.
+`signoff run signoff/core.toml` checks the five leaves alone, in the same CI run:
+
+| Leaf | Row on its extraction (limit) | Worst over the corners |
+|---|---|---|
+| nr_pass | pass gate above the 0.15 V floor at 500 uA (at least 0.05 V) | 0.108 V (slow) |
+| nr_fast | DC gain from vsense to the pass gate (at least 34 dB) | 34.7 dB (fast) |
+| nr_ota | open-loop gain at 10 mHz (at least 70 dB) | 109.2 dB (fast) |
+| nr_bias | unit mirror current after a 10 us ramp (0.5 to 2 uA) | 0.819 uA (slow) |
+| nr_bias | run rises after the ramp's start (at most 30 us) | 12.3 us (slow) |
+| nr_divider | fb over vout against the tap plan at codes 0, 16 and 31 (at most 1000 ppm) | 21 ppm (fast) |
+
+Every leaf has zero DRC errors in KLayout and Magic and matches its schematic in netgen, and the
+three planted layout faults are caught.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
 CI, with `make crossings` on 2026-12-25 on the redrawn OTA; `doc/crossings.md` holds the tables.
@@ -218,19 +226,31 @@ attempts and the runs.
 ## CI time
 
 `.ci/run` is budgeted at 30 minutes on 8 cores and takes longer. The table gives the clean-clone
-CI run on commit 8b4698f (bias and divider on their schematics) and AFTER_RUN. A bench's time
+CI run on commit 8b4698f (bias and divider on their schematics) and the one on commit c0e9b96
+(every leaf extracted, the model bench four runs at a time). A bench's time
 runs from its first file to its last, so it includes the time its runs waited for a free core.
 signoff starts the benches in the order of the rows, and the model bench, whose row is the last
-of the locked ones, starts about 16 minutes in.
+of the locked ones, started 16 and 20 minutes in.
 
-| Part | 8b4698f | AFTER_COMMIT |
+| Part | 8b4698f | c0e9b96 |
 |---|---|---|
-AFTER_TABLE
+| Unit tests | 19 s | 16 s |
+| `signoff/core.toml` | about 30 s | about 40 s |
+| `signoff/north_rail.toml`, rows | 2159 s | 2346 s |
+| `signoff/north_rail.toml`, planted faults | 933 s | 731 s |
+| Whole run | 52.6 min | 52.5 min |
+| model bench (typical / slow / fast) | 1050 / 1141 / 775 s | 639 / 1184 / 576 s |
+| quiescent | 954 s | 1368 s |
+| restart | 669 s | 973 s |
+| loop_fast | 818 s | 907 s |
+| loop_slow | 498 s | 538 s |
+| trim | 473 s | 482 s |
 
-The model bench is the long pole. Its code sweep falls back to gmin stepping at most of its 64
-points and takes about 8 minutes at the slow corner, and its 32 mismatch samples at two blocks
-each take about 5 minutes more. The divider's planted fault reran it at all three corners (933 s).
-The whole run stays over budget, and the pending list says so.
+The model bench is the long pole. At the slow corner its block operating point takes about
+6 minutes, and its 32 mismatch samples at two blocks each and its 32 trim codes take about
+13 minutes more, four runs at a time. The divider's planted fault reruns it at all three corners
+(731 s). With every leaf extracted, quiescent and restart grew too. The whole run stays over
+budget, and the pending list says so.
 
 ## Using it
 

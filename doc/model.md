@@ -72,14 +72,17 @@ shifts vout by about 27 uV.
 
 ## Agreement with the transistors
 
-The same bench sweeps the whole regulator over the 32 codes at 50 and 500 uA (one DC sweep with
-the code as a swept source driving the trim pins through 10 kOhm) and runs .noise at code 16.
+The same bench runs the whole regulator at each of the 32 codes, one run a code from its own
+operating point with the load swept from 50 to 500 uA, as the trim bench does, and runs .noise at
+code 16. A single DC sweep over the codes fell back to gmin stepping at most codes and stopped a
+few mV off the operating point at some of them (nr_bias failure notes). Figures from the
+clean-clone CI run on commit c0e9b96, every leaf extracted:
 
 | Corner | Worst difference in vout (limit 1.5 mV) | Model noise | Transistor noise | Ratio (0.8 to 1.25) |
 |---|---|---|---|---|
-| typical | 0.20 uV | 13.26 uVrms | 13.34 uVrms | 0.994 |
-| slow | 0.24 uV | 13.84 uVrms | 13.96 uVrms | 0.992 |
-| fast | 0.19 uV | 13.28 uVrms | 13.34 uVrms | 0.996 |
+| typical | 0.29 uV | 13.22 uVrms | 13.31 uVrms | 0.993 |
+| slow | 0.23 uV | 13.84 uVrms | 13.98 uVrms | 0.990 |
+| fast | 7.7 uV | 13.22 uVrms | 13.29 uVrms | 0.995 |
 
 The noise figures are at 50 uA, the worse of the two loads. The model reads about 1 % low. The
 bias noise reaches the rail through both the OTA and the fast stage, and in the model it is taken
@@ -90,7 +93,10 @@ A tap plan that the netlist does not follow shows at once. The fault
 The regulator then sits about one step high at every code. At code 16 that is 3.98 mV, well
 inside the regulation row's 10 mV, and the trim would take it out. The model bench reads 4.52 mV
 against 1.5 mV (typical corner, all cells schematic, `signoff sim` of 2026-12-25 on a patched
-copy), and CI runs the fault on the extracted core at every corner.
+copy). Now that the regulator simulates the drawn divider, whose taps come from the layout
+script, the same fault no longer reaches the model bench, and CI lists it as a miss (see the
+pending list). A unit test compares the netlist's taps with the tap plan instead, and a layout
+fault that moves the drawn taps is caught by the divider's ratio row.
 
 ## Spread before trim, model against transistors
 
