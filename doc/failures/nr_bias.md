@@ -140,3 +140,10 @@ code 11 (5.5 mV) and code 14 (9.3 mV), both at 500 uA. The model bench now runs 
 from its own operating point, as the trim bench does, with `dc iload` from 50 to 500 uA. Those
 three codes then agree with the model within 0.2 uV (runs of the trim deck on the model bench's
 slow netlist, 2026-12-25). The 32 runs take about 11 minutes at the slow corner.
+
+With every leaf extracted, the slow corner of the model bench ran past signoff's 30-minute limit
+in the clean-clone CI run on commit 9b4f3da. Its block operating point took about 6 minutes, its
+32 mismatch samples about 15 and its 32 code runs about 16 on a loaded machine, and the run was
+stopped after its rows (the other 30 were met). The bench now runs its mismatch samples and its
+codes four at a time, each run in its own folder. In the run on commit c0e9b96 its slow corner
+took 1184 s.
