@@ -7,6 +7,15 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 cload vout 0 {cload}
 
+* loads on vout, both off by default
+* The SoC's load can't be held off until the rail is up, since the macro has no power-good output.
+* The sink falls linearly to zero below 0.2 V, as a digital load does. The resistor draws
+* iresistor at the code's output, 0.6 V x 380 / (256 - code).
+.param iload=0 iresistor=0
+.param vtarget={0.6*380/(256-code)}
+bsink vout 0 i={iload}*min(1, max(v(vout), 0)/0.2)
+rload vout 0 r={vtarget/max(iresistor, 1e-15)}
+
 * The reference is already up when the cell is connected
 .control
 set num_threads=1
