@@ -13,7 +13,7 @@ vset vset 0 0.95
 * device carries them on top of the load, as in the regulator.
 xpass vdd gate out nr_pass
 iload out 0 500u
-xfast vdd 0 vset vsense out gate nbias 0 vdd nr_fast
+xfast vdd 0 vset vsense out gate nbias vdd nr_fast
 
 * loop break
 * The feedback passes through a low-pass near 0.2 nHz, so the loop is closed for

@@ -3,7 +3,7 @@
 * Leaves wired as in the macro, with the two loop-break points (vsense, ota_out) brought out for the loop benches
 .subckt north_rail_core vdd vss vref trim0 trim1 trim2 trim3 trim4 vout vsense ota_out vset
 xpass vdd gate vout nr_pass
-xfast vdd vss vset vsense vout gate nbias held run nr_fast
+xfast vdd vss vset vsense vout gate nbias pull_on nr_fast
 xota vdd vss vref fb ota_out nbias run start pull_on nr_ota
 xbias vdd vss vref fb nbias gate vset run start held pull_on nr_bias
 xdivider vdd vss vout fb trim0 trim1 trim2 trim3 trim4 nr_divider

@@ -1,6 +1,6 @@
 * nr_fast: current-mirror OTA driving the pass gate
 
-.subckt nr_fast vdd vss vset vsense vout gate nbias held run
+.subckt nr_fast vdd vss vset vsense vout gate nbias pull_on
 
 * tail, fixed part
 * half a unit of nbias, 0.5 uA, so that the stage still works with the pass device off
@@ -63,6 +63,15 @@ xnull_diode nz nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 * Six times the diode, W 96 in all. In weak inversion the resistance follows that ratio, and at
 * three times the fast loop kept only 36 degrees at 50 uA and 10 pF (slow, extracted).
 xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 m=4
+* The nulling device is off while vout is below about 0.55 V, which leaves Cm floating. Starting
+* into a 500 uA load the fast loop then had no compensation and rang with the rail between 0 and
+* 0.8 V (slow, 0 C). This lvt switch on vset gives Cm a path of 6 kOhm and more while vout lags
+* far below vset: at ss and 0 C, with vout at 0.3 V, it is under 50 kOhm from 0.65 V of lag. In
+* regulation and in a load step its Vgs is the lag itself, under 0.1 V, so it stays off.
+* about 6 kOhm, the nulling resistance near 50 uA
+xnull_fixed comp null_clamp vss sky130_fd_pr__res_high_po w=0.35 l=6.5
+* Anything from W 2 to 8 started cleanly at slow.
+xnull_clamp null_clamp vset vout vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * spike path reference
 * two half units of nbias, 1 uA into a PMOS diode for the undershoot detector, the overshoot offset
@@ -89,8 +98,8 @@ xoffset_up kick_up_d pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as
 * Regular Vt, 1 to 48. An lvt mirror leaks 2 to 3 uA into the gate at rest when fast and hot, more
 * than the stage sinks at no load, and the regulator then latches off.
 xkick_up_diode kick_up_d kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off while the OTA is held, as xkick_dn_off
-xkick_up_off kick_up_d run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off until pull_on, as xkick_dn_off
+xkick_up_off kick_up_d pull_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 48 units of xkick_up_diode
 xkick_up gate kick_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
 
@@ -113,15 +122,21 @@ xrep_dn rep_d kick_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 xrep_diode rep_d rep_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * three half units, 1.5 times the replica
 xoffset_dn kick_dn_d rep_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-* While the OTA is held both spike paths are kept off. At start-up, with vout low and the stage's own
-* gain small, they fired in turn and rang with the fast loop (gate between 0.45 and 1.15 V at slow,
-* 0 pF, extracted).
-xkick_dn_off kick_dn_d held vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both spike paths stay off until pull_on rises, several us after the OTA is released. With vout
+* far below vset they fire in turn, each edge of the rail kicking the gate the other way, and the
+* fast loop rang in that cycle (gate between 0.45 and 1.15 V at slow, 0 pF, extracted). Off only
+* while the OTA was held, the cycle still started when the rail came up into a 500 uA load, and
+* vout never reached vset at 0 pF.
+xkick_dn_off kick_dn_d spike_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The mirror gate starts from vss at every kick, so it is short: 16 units at L 0.15 charge about
 * ten times faster than 48 at L 0.5, and the undershoot at 100 pF fell by 10 mV.
 xkick_dn_diode kick_dn_d kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 units of xkick_dn_diode
 xkick_dn gate kick_dn_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+
+* spike_off = not pull_on
+xspike_off_p spike_off pull_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspike_off_n spike_off pull_on vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * adaptive minimum load
 * The sink is a mirror of a replica whose source sits on vout, with its gate held by a slow RC.

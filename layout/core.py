@@ -766,7 +766,7 @@ def draw_bias():
 def draw_fast():
     nets = ["vss", "vdd", "vset", "vsense", "vout", "gate", "nbias", "tail", "sense_load", "set_load", "fold",
             "replica", "adapt", "pref", "track", "nz", "comp", "kick_up", "kick_up_d", "kick_dn", "kick_dn_d",
-            "sink_ref", "sink_gate", "sink_drain", "kick_rep", "rep_d", "held", "run"]
+            "sink_ref", "sink_gate", "sink_drain", "kick_rep", "rep_d", "pull_on", "spike_off", "null_clamp"]
     left = 65000
     d = Drawing("nr_fast", {net: left + k * CHANNEL for k, net in enumerate(nets)})
     x = left + len(nets) * CHANNEL + 1000
@@ -801,10 +801,15 @@ def draw_fast():
     pad("pref", first[0], first[1] + 480)
     pad("kick_rep", last[0], last[1] - 220)
 
+    # nulling clamp resistor, above the PMOS well
+    low, high = resistor(d, x + 500, 142000, 6500, 1)
+    pad("comp", *low)
+    pad("null_clamp", *high)
+
     # NMOS: input pair, fold mirror, undershoot mirror, then the long-channel mirrors
     pair = interleave("ABBA", {"A": ("vsense", "sense_load"), "B": ("vset", "set_load")}, "tail")
     fold = interleave("AB", {"A": ("fold", "fold"), "B": ("fold", "gate")}, "vss")
-    kick_down = interleave("HD" + "K" * 16, {"H": ("held", "kick_dn_d"), "D": ("kick_dn_d", "kick_dn_d"),
+    kick_down = interleave("HD" + "K" * 16, {"H": ("spike_off", "kick_dn_d"), "D": ("kick_dn_d", "kick_dn_d"),
                                               "K": ("kick_dn_d", "gate")}, "vss", start="source")
     tail = interleave("ATTTT", {"A": ("adapt", "adapt"), "T": ("adapt", "tail")}, "vss")
     track = interleave("NT", {"N": ("track", "nz"), "T": ("track", "track")}, "vss")
@@ -813,14 +818,15 @@ def draw_fast():
     detector = interleave("DD", {"D": ("kick_up", "kick_up_d")}, "vss")
     nmos = [
         ("nfet_01v8", islands_of(pair, 5000, 500) + islands_of(fold, 5000, 1000) + [chain(1000, 150, kick_down)]
-         + [chain(8000, 500, [("sink_drain", ["sink_drain", "vss"])])],
-         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d", "sink_drain", "held"],
-         ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d", "sink_drain"]),
+         + [chain(8000, 500, [("sink_drain", ["sink_drain", "vss"])]),
+            chain(4000, 150, [("vset", ["null_clamp", "vout"])]) + ("nfet_01v8_lvt",)],
+         ["vsense", "vset", "sense_load", "fold", "gate", "kick_dn_d", "sink_drain", "spike_off"],
+         ["sense_load", "tail", "set_load", "fold", "vss", "gate", "kick_dn_d", "sink_drain", "null_clamp", "vout"]),
         ("nfet_01v8", [chain(2000, 2000, tail), chain(2000, 2000, track),
                        chain(2000, 2000, [("nbias", ["vss", "sink_ref"])]), chain(1000, 2000, units_of_nbias),
-                       chain(1000, 2000, detector)],
-         ["adapt", "track", "nbias", "kick_up", "rep_d"],
-         ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d", "rep_d"]),
+                       chain(1000, 2000, detector), (420, 500, ["pull_on"], ["spike_off", "vss"], "nfet_01v8_lvt")],
+         ["adapt", "track", "nbias", "kick_up", "rep_d", "pull_on"],
+         ["adapt", "vss", "tail", "nz", "track", "sink_ref", "pref", "kick_dn_d", "kick_up_d", "rep_d", "spike_off"]),
     ]
 
     # PMOS: interdigitated loads and mirrors, spike-path units and nulling devices, the adaptive sink, replicas
@@ -834,20 +840,20 @@ def draw_fast():
     null_diode = interleave("DDDD", {"D": ("nz", "nz")}, "vout")
     sink = interleave("R" + "S" * 18, {"R": ("sink_ref", "sink_ref"), "S": ("sink_gate", "sink_drain")}, "vout")
     replicas = interleave("RRZ", {"R": ("gate", "replica"), "Z": ("gate", "track")}, "vdd", start="source")
-    kick_up = interleave("RD" + "K" * 48, {"R": ("run", "kick_up_d"), "D": ("kick_up_d", "kick_up_d"),
+    kick_up = interleave("RD" + "K" * 48, {"R": ("pull_on", "kick_up_d"), "D": ("kick_up_d", "kick_up_d"),
                                             "K": ("kick_up_d", "gate")}, "vdd", start="source")
     pmos = [
         ("pfet_01v8_lvt", islands_of(loads, 2000, 1000), ["sense_load", "set_load", "gate", "fold"],
          ["vdd", "gate", "fold", "sense_load", "set_load"]),
         ("pfet_01v8_lvt", [chain(1000, 1000, limit), chain(1000, 1000, units_of_pref), chain(6000, 1000, null),
-                           chain(4000, 1000, null_diode)],
-         ["pref", "kick_dn", "nz", "kick_rep"],
-         ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz", "rep_d"]),
+                           chain(4000, 1000, null_diode), (420, 350, ["pull_on"], ["spike_off", "vdd"])],
+         ["pref", "kick_dn", "nz", "kick_rep", "pull_on"],
+         ["adapt", "replica", "kick_up_d", "vdd", "pref", "kick_dn_d", "comp", "vout", "nz", "rep_d", "spike_off"]),
         ("pfet_01v8_lvt", [chain(5000, 1000, sink)], ["sink_ref", "sink_gate"], ["vout", "sink_ref", "sink_drain"]),
-        ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d", "run"],
+        ("pfet_01v8", [chain(5000, 150, replicas), chain(1000, 500, kick_up)], ["gate", "kick_up_d", "pull_on"],
          ["replica", "vdd", "track", "kick_up_d", "gate"]),
     ]
-    return stage(d, x, 40000, nmos, pmos, {"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias", "held", "run"})
+    return stage(d, x, 40000, nmos, pmos, {"vdd", "vss", "vset", "vsense", "vout", "gate", "nbias", "pull_on"})
 
 
 def draw_ota():

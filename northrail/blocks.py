@@ -50,7 +50,7 @@ vreference_fast vref_fast_source 0 {divider.REFERENCE}
 rreference_fast vref_fast_source vref_fast 1k noisy=0
 xbias_fast vdd 0 vref_fast fb_fast nbias_fast gate_fast vset_fast run_fast start_fast held_fast pull_fast nr_bias
 vset_fast vset_fast 0 {VSET} ac 1
-xfast vdd 0 vset_fast vout_fast vout_fast gate_fast nbias_fast held_fast run_fast nr_fast
+xfast vdd 0 vset_fast vout_fast vout_fast gate_fast nbias_fast pull_fast nr_fast
 xpass vdd gate_fast vout_fast nr_pass
 xdivider_fast vdd 0 vout_fast fb_fast {code_pins(divider.MID_CODE)} nr_divider
 cwire_fast fb_fast 0 15f
