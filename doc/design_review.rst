@@ -604,3 +604,9 @@ stands in ``signoff/pending``.
        of nr_ota and nr_fast, which the kit allows where the rows carry no via2 or met3, with Cc
        and the fast stage's gate capacitor moved too.
      - the macro's area figure, not built yet
+   * - RUN-11
+     - Slow corner, start-up into 500 uA: with the nulling device off at low vout, the fast loop
+       and spike paths rang; no settling, or 1.12 V peaks.
+     - Serious
+     - Nulling switch on vset; spike paths wait for pull_on.
+     - ``startup`` load rows

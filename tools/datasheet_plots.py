@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -207,8 +208,10 @@ def finish(figure, axes, path, source):
     for axis in axes:
         axis.grid(alpha=0.3, which="both")
         axis.tick_params(labelsize=8)
-    figure.text(0.01, 0.01, "\n".join(source.lines()), fontsize=6.5, color="#444444", va="bottom")
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    # a long command wraps, and the plot gives way to the extra lines
+    lines = [part for line in source.lines() for part in textwrap.wrap(line, 150, break_on_hyphens=False)]
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="#444444", va="bottom")
+    figure.tight_layout(rect=(0, 0.03 + 0.02 * len(lines), 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
     return check_size(path)
@@ -315,11 +318,13 @@ def plot_startup(runs, path, source):
         time, vout, vdd = read_columns(run.file("startup.txt"), 3)
         time = time * 1e6
         code = run.condition("code")
+        loaded = run.condition("iload") != "0"
         colour = COLOURS[run.corner]
-        if code == "16":
+        if loaded:
             supply_axis.plot(time, vdd, color=colour, linewidth=1, label=run.corner)
-        label = f"{run.corner}, code {code}, peak {run.printed('peak_v'):.3f} V"
-        vout_axis.plot(time, vout, "-" if code == "16" else "--", color=colour, linewidth=1, label=label)
+        load = f"{unit(run.condition('iload'), 'A')} sink" if loaded else "no load"
+        label = f"{run.corner}, code {code}, {load}, peak {run.printed('peak_v'):.3f} V"
+        vout_axis.plot(time, vout, "-" if loaded else "--", color=colour, linewidth=1, label=label)
     vout_axis.axhline(1.05, color="black", linewidth=0.6, linestyle=":", label="limit, 1.05 V")
     supply_axis.set_ylabel("vdd (V)")
     vout_axis.set_ylabel("vout (V)")
@@ -376,13 +381,16 @@ def plot_layout(path):
 
 # Every plot: its runs as (bench, corner, conditions), the file each run writes, and the drawing
 LOOP_POINT = [("iload", "500u"), ("cload", "100p")]
+# Every load parameter is named, or signoff would also run the start-up rows' other loads
+STARTUP_POINTS = [[("code", "16"), ("cload", "100p"), ("iload", "500u"), ("iresistor", "0")],
+                  [("code", "31"), ("cload", "0p"), ("iload", "0"), ("iresistor", "0")]]
 PLOTS = {
     "load_step": ([("load_step", "slow", [("cload", cload)]) for cload in ("0p", "100p")], "load_step.txt", plot_load_step),
     "loop_fast": ([("loop_fast", corner, LOOP_POINT) for corner in CORNERS], "loop_fast.txt", plot_loop),
     "loop_slow": ([("loop_slow", corner, LOOP_POINT) for corner in CORNERS], "loop_slow.txt", plot_loop),
     "psr": ([("psr", corner, [("vdd", vdd)]) for corner in CORNERS for vdd in ("1.25", "1.5")], "psr.txt", plot_psr),
     "noise": ([("noise", "typical", [("iload", iload)]) for iload in ("50u", "500u")], "noise.txt", plot_noise),
-    "startup": ([("startup", corner, [("code", code), ("cload", "0p")]) for corner in CORNERS for code in ("16", "31")],
+    "startup": ([("startup", corner, conditions) for corner in CORNERS for conditions in STARTUP_POINTS],
                 "startup.txt", plot_startup),
     "model_codes": ([("model", corner, []) for corner in CORNERS], "model_codes.csv", plot_model),
 }
@@ -427,8 +435,8 @@ def figures_page(corners, sources, drawn):
         "",
         "## Start-up",
         "",
-        *caption("startup", "Supply and output for a 10 us ramp of the cell at the three corners, code 16 "
-                 "(solid) and code 31 (dashed), with no load capacitor."),
+        *caption("startup", "Supply and output for a 10 us ramp of the cell at the three corners: code 16 into "
+                 "the 500 uA sink with 100 pF (solid), and code 31 with no load and no load capacitor (dashed)."),
         "",
         "## Output against trim code",
         "",

@@ -54,7 +54,7 @@ list).
 | Leaf | Size (um) | Area (mm²) | Drawn as |
 |---|---|---|---|
 | nr_pass | 23 x 53 | 0.0012 | eight instances of 16 fingers, two to a row |
-| nr_fast | 152 x 185 | 0.0280 | MIMs at the left, resistors and device rows at the right |
+| nr_fast | 153 x 185 | 0.0282 | MIMs at the left, resistors and device rows at the right |
 | nr_ota | 250 x 288 | 0.0720 | MIMs at the left (Cc and its copy 100 x 100 um each), device rows at the right |
 | nr_bias | 121 x 102 | 0.0123 | mirror and K = 4 pair common-centroid, resistor rows with dummies, MIMs over the resistors |
 | nr_divider | 81 x 114 | 0.0093 | 380 units in a 48 by 8 array with dummy columns, tap switches under the tap row, decoder below |
@@ -82,12 +82,12 @@ because it merges the series units (the planted layout fault shows this).
 ![Drawn core](doc/core_layout.png)
 
 The plot is drawn by `make layout-plot` from the GDS of the five leaves that `make layout` wrote
-on 2026-12-25 from this version of the script.
+on 2026-12-26 from this version of the script.
 
 | Leaf | Contents | Quiescent current (typical) |
 |---|---|---|
 | nr_pass | pfet_01v8, L 0.15 um, 0.64 mm in eight instances | load + 21 uA |
-| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor (5 pF) to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, capacitively coupled spike paths in both directions (the undershoot path's offset taken from a replica detector, so that a rising cell does not fire it), and the adaptive 16 uA minimum-load sink on vout | about 9 uA at no load, with 17 uA for the sink |
+| nr_fast | current-mirror OTA with an NMOS pair whose tail follows a limited 1/64 copy of the pass current, Miller capacitor (5 pF) to the pass gate with an lvt nulling device in triode biased from a 1/128 copy, and a switch on vset that gives Cm a 6 kOhm path while vout lags far below vset, capacitively coupled spike paths in both directions that act once pull_on has risen after a release (the undershoot path's offset taken from a replica detector, so that a rising cell does not fire it), and the adaptive 16 uA minimum-load sink on vout | about 9 uA at no load, with 17 uA for the sink |
 | nr_ota | lvt input pair, cascoded lvt mirror, Cc (20 pF) returned to a cascode source, 1 pF from vset to vss against start-up ringing, output stage frozen while run is low (first pinned to vdd, the pull-down opened), a capacitor that lets the cascode bias follow the start-up ramp | 2.4 uA |
 | nr_bias | beta multiplier (K = 4, res_high_po) with start-up, hold switches on the pass gate and vset (parked at vref), an under-voltage detector at 1.125 V (res_high_po divider against vref, released about 1.3 us after the cell returns), and a small keeper OTA that holds the slow loop while the OTA is frozen | 3.2 uA |
 | nr_divider | 380 equal res_high_po units (about 475 kOhm), static one-hot decoder, 32 NMOS tap switches | 2 uA |
@@ -112,9 +112,18 @@ gate at vdd and parks vset at vref, and the OTA's output stage is off. Then the 
 released and the fast stage takes vout to vset. The OTA stays frozen while the cell is below
 1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's cascode bias follows
 the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
-target. The rail is within 2 mV of its final value 13.2 to 28.3 us after the start of a 10 us
-ramp (the twelve start-up points of the clean-clone CI run on commit c0e9b96, every leaf
-extracted). The drawn bias releases about 1.6 us later than its schematic at the slow corner.
+target. The spike paths of the fast stage stay off until pull_on rises a few us later, because
+with vout far below vset they fire in turn and ring with the fast loop. The rail is within 2 mV of
+its final value STARTUP_RANGE us after the start of a 10 us ramp, with no load, a 100 or 500 uA
+sink or a resistor drawing 500 uA (STARTUP_RUN). The drawn bias releases about 1.6 us later than
+its schematic at the slow corner.
+
+The SoC's load is on the rail from the start, since the macro has no power-good output. The
+start-up rows therefore load vout with a sink that falls linearly to zero below 0.2 V, as a
+digital load does, and with a resistor. While vout is below about 0.55 V the nulling device is
+off, so a switch on vset closes a 6 kOhm path for Cm whenever vout lags far below vset. At the
+slow corner the rail still rings for about a microsecond near the end of the ramp, while vset is
+near vref, before it comes up (see the datasheet's start-up curve).
 
 When the cell later falls below 1.125 V the same detector freezes the OTA again: its first stage is
 pinned, so it cannot wind up, and its pull-down is opened, so vset keeps its charge. The pass gate
@@ -208,11 +217,13 @@ Every leaf has zero DRC errors in KLayout and Magic and matches its schematic in
 three planted layout faults are caught.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
-CI, with `make crossings` on 2026-12-25 on the redrawn OTA; `doc/crossings.md` holds the tables.
-Every row that applies there is met. The OTA's supply coupling is -57.3 dB at worst (fast, 70 C,
-1.5 V, passives high) and -71.4 dB at the fast, hot, 1.15 V crossing that missed (-47.4 dB) before
-its output device was resized. The start-up runs at code 31 miss only the mid-code final-output
-row, which does not apply to them.
+CI, with `make crossings` on 2026-12-26 on commit ec7c09d; `doc/crossings.md` holds the tables.
+The OTA's supply coupling is -57.3 dB at worst (fast, 70 C, 1.5 V, passives high) and -71.4 dB at
+the fast, hot, 1.15 V crossing that missed (-47.4 dB) before its output device was resized. The
+start-up runs use code 31, so they miss the mid-code final-output rows, which do not apply to
+them. One row that applies is missed. At ss, 0 C and 1.5 V with R and C high, start-up into the
+100 uA sink at code 31 and 100 pF peaks at 1.054 V against the 1.05 V limit. It stands in the
+pending list, and the nr_ota failure notes give its cause and the four attempts.
 
 The restart after a dip of the cell and the slow start-up were closed by one change. An
 under-voltage detector at 1.125 V freezes the OTA while the cell is low, a keeper holds the slow

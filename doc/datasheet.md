@@ -191,7 +191,7 @@ macro's outline, pin positions, LEF and area are not available. The leaves alone
 | nr_pass | 23.1 um | 53.1 um | 1,225 um2 |
 | nr_bias | 121.0 um | 101.7 um | 12,304 um2 |
 | nr_divider | 81.4 um | 113.9 um | 9,274 um2 |
-| nr_fast | 151.9 um | 184.7 um | 28,042 um2 |
+| nr_fast | 152.8 um | 184.7 um | 28,209 um2 |
 | nr_ota | 249.9 um | 288.2 um | 72,015 um2 |
 
 ![Drawn core](datasheet/core_layout.png)

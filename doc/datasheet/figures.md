@@ -11,45 +11,45 @@ typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V, 0 C, R and C high) and fast (ff, 1.
 
 ![load_step](load_step.png)
 
-Output at the slow corner, where the undershoot is worst, for a load of 50 to 500 to 50 uA with 100 ns edges into 0 and 100 pF. The load current is shown in the lower panels. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml load_step --corner slow --samples 0 --at cload=0p|100p`, one run for each value. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Output at the slow corner, where the undershoot is worst, for a load of 50 to 500 to 50 uA with 100 ns edges into 0 and 100 pF. The load current is shown in the lower panels. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml load_step --corner slow --samples 0 --at cload=0p|100p`, one run for each value. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Loop gain
 
 ![loop_fast](loop_fast.png)
 
-Return ratio of the fast loop, broken by a Tian probe between vout and vsense with the slow loop closed, at 500 uA and 100 pF at the three corners. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml loop_fast --corner typical|slow|fast --samples 0 --at iload=500u --at cload=100p`, one run for each corner. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Return ratio of the fast loop, broken by a Tian probe between vout and vsense with the slow loop closed, at 500 uA and 100 pF at the three corners. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml loop_fast --corner typical|slow|fast --samples 0 --at iload=500u --at cload=100p`, one run for each corner. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ![loop_slow](loop_slow.png)
 
-Return ratio of the slow loop, broken by a Tian probe between the OTA output and vset with the fast loop closed, at 500 uA and 100 pF at the three corners. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml loop_slow --corner typical|slow|fast --samples 0 --at iload=500u --at cload=100p`, one run for each corner. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Return ratio of the slow loop, broken by a Tian probe between the OTA output and vset with the fast loop closed, at 500 uA and 100 pF at the three corners. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml loop_slow --corner typical|slow|fast --samples 0 --at iload=500u --at cload=100p`, one run for each corner. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Supply rejection
 
 ![psr](psr.png)
 
-Rejection from vdd to vout at 500 uA with no load capacitor, at supplies of 1.25 V (solid) and 1.5 V (dashed) with each corner's process and temperature. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml psr --corner typical|slow|fast --samples 0 --at vdd=1.25|1.5`, one run for each corner and value. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Rejection from vdd to vout at 500 uA with no load capacitor, at supplies of 1.25 V (solid) and 1.5 V (dashed) with each corner's process and temperature. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml psr --corner typical|slow|fast --samples 0 --at vdd=1.25|1.5`, one run for each corner and value. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Output noise
 
 ![noise](noise.png)
 
-Output noise density from .noise at the typical corner, 50 and 500 uA, with the reference's own noise left out. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml noise --corner typical --samples 0 --at iload=50u|500u`, one run for each value. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Output noise density from .noise at the typical corner, 50 and 500 uA, with the reference's own noise left out. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml noise --corner typical --samples 0 --at iload=50u|500u`, one run for each value. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Start-up
 
 ![startup](startup.png)
 
-Supply and output for a 10 us ramp of the cell at the three corners, code 16 (solid) and code 31 (dashed), with no load capacitor. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml startup --corner typical|slow|fast --samples 0 --at code=16|31 --at cload=0p`, one run for each corner and value. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Supply and output for a 10 us ramp of the cell at the three corners: code 16 into the 500 uA sink with 100 pF (solid), and code 31 with no load and no load capacitor (dashed). Run on 2026-12-26 with `signoff sim signoff/north_rail.toml startup --corner typical|slow|fast --samples 0 --at code=16|31 --at cload=100p|0p --at iload=500u|0 --at iresistor=0`, one run for each corner and value. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Output against trim code
 
 ![model_codes](model_codes.png)
 
-Output against trim code from the model (lines) and the transistors (dots) at the three corners, with their difference in uV below; the limit is 1.5 mV. Run on 2026-12-25 with `signoff sim signoff/north_rail.toml model --corner typical|slow|fast --samples 0`, one run for each corner. In these runs nr_pass, nr_fast and nr_ota were simulated from their extraction and nr_bias and nr_divider from their schematics.
+Output against trim code from the model (lines) and the transistors (dots) at the three corners, with their difference in uV below; the limit is 1.5 mV. Run on 2026-12-26 with `signoff sim signoff/north_rail.toml model --corner typical|slow|fast --samples 0`, one run for each corner. In these runs nr_pass, nr_fast, nr_ota, nr_bias and nr_divider were simulated from their extraction.
 
 ## Drawn core
 
 ![core_layout](core_layout.png)
 
 The five drawn leaves side by side, as layout/plot.py draws them from the
-GDS that layout/core.py wrote (make layout) on 2026-12-25.
+GDS that layout/core.py wrote (make layout) on 2026-12-26.

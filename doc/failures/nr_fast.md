@@ -343,3 +343,51 @@ alone. In the schematic runs of the restart bench on the final netlist (with the
 under-voltage freeze of the nr_ota notes) the shallow dip peaked at 1.013 V at code 31 at every
 corner, against 1.063 to 1.068 V at the fast corner before. The replica costs 1 uA of quiescent current and its own resistor and capacitor in the
 layout. The load step, which moves vout and not vdd, keeps its rows (see the README's results).
+
+## Start-up into a load rang in a limit cycle
+
+The start-up bench ran with no load on vout and the restart bench with 50 uA, so no bench had
+started the regulator into a heavy load. The macro has no power-good output, so the SoC's load is
+on the rail from the start of the ramp. With a sink that falls linearly to zero below 0.2 V, or a
+resistor that draws 500 uA at the code's output, the slow corner failed on the extracted leaves
+(`signoff sim signoff/north_rail.toml startup --corner slow` on commit e216c02):
+
+| Load | 0 pF, code 16 | 100 pF, code 16 | 100 pF, code 31 |
+|---|---|---|---|
+| 100 uA sink | never settles, 0.09 V at 80 us | peak 1.036 V | peak 1.112 V |
+| 500 uA sink | never settles, 0.13 V at 80 us | peak 1.108 V | peak 1.115 V |
+| resistor, 500 uA | met | peak 1.117 V | peak 1.118 V |
+
+The nulling device is an lvt PMOS whose gate sits one diode drop below vout, so below about
+0.55 V of vout it is off and Cm floats. With no load the rail passes through that range in a
+fraction of a microsecond. Into a load it stays there while the pass device catches up, and the
+fast loop, now without compensation, rang with the pass gate swinging between about 0.1 and 1.1 V
+near 2 MHz. Once the OTA was released the two spike paths fired in turn on every edge of the rail
+and kept the cycle going. At 0 pF the rail never reached vset. At 100 pF it escaped only after the
+keeper and the OTA had wound vset up to the cell, and then followed vset above 1.05 V.
+
+We tried three fixes, in runs of the start-up deck at the slow corner with the 500 uA sink.
+
+1. A fixed 6 kOhm in place of the nulling device, on the schematic, started cleanly, but a fixed
+   resistor cannot keep the fast loop's margin with no load (see above).
+2. An lvt switch with its gate on vset, in series with 6 kOhm, across the nulling device. It
+   conducts only while vout lags far below vset, so it is off in regulation and in a load step.
+   On the schematic every load started cleanly. On the extraction the result depended on the
+   switch's width. W 2 met the 500 uA rows, but a 100 uA sink at code 31 and 100 pF peaked at
+   1.054 V. W 8, in a netlist that also had the longer pull_on delay described below, rang again
+   after the release and peaked at 1.122 V. Without the switch the cycle stayed. With both spike paths held off by hand in the same netlists, W 2 and W 8 both
+   started cleanly.
+3. The switch (W 4) with both spike paths held off until pull_on rises, several us after the OTA
+   is released, in place of only while it is held. The overshoot path's switch takes pull_on,
+   and a local inverter drives the undershoot path's.
+
+The third is built and drawn. A longer pull_on delay (0.13 pF in place of 50 fF) was also tried
+against the 100 uA peak at code 31. Before the spike-path change it took that peak to 1.026 to
+1.041 V and cost about 1 us of start-up time, and after the change the peak was 1.016 V without
+it, so it was left out. On commit ec7c09d, in `signoff sim signoff/north_rail.toml startup` at the
+three corners, every start-up row is met with no load, the 100 and 500 uA sinks and the resistor.
+The highest peak is 1.029 V (typical, 0 pF, code 31, 100 uA sink), 1.016 V at the slow corner,
+and the rail is within 2 mV of its final value 29.1 us after the start of the ramp at worst (slow,
+0 pF, code 31, resistor), against the row's 30 us. A sweep of the sink at 20, 50 and 250 uA at the
+three corners, outside CI, peaked at 1.035 V (typical, 0 pF, code 31, 20 uA) and settled within
+29.0 us. Restart after the two dips, rerun at the three corners, peaks at 1.038 V as before.

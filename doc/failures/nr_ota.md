@@ -292,3 +292,32 @@ and stops there, and the OTA, released about 1.3 us after the cell passes the th
 from that level. The rail never falls below its level in the dip, which the restart_floor row
 checks, and never overshoots. The release costs a short sag, because first must come down from vdd
 before XM6 conducts again.
+
+## Open: the hand-over overshoots at the slow, cold crossing at the top of the supply
+
+`make crossings` on commit ec7c09d runs the start-up bench at ss, 0 C and 1.5 V (R and C high)
+with code 31 and 100 pF. Into the 100 uA sink it peaks at 1.054 V, against 1.05 V. With no load it
+peaks at 1.032 V, and the 500 uA sink and the resistor stay below 1.03 V. Before the start-up
+change of the nr_fast notes the same point gave 1.073 V with 100 uA and 1.462 V with 500 uA.
+
+The peak comes from the hand-over between the keeper and the OTA after the release, not from the
+fast loop. While first comes down from vdd (about 6 us at this crossing) XM6 is off and only the
+keeper drives vset. The OTA's input stage still acts on vset through Cc, because fb below vref
+moves current into XM2, and cas2, the cascode source on which Cc returns, falls with it (0.5 to
+0.28 V over 5 us). The 0.3 to 0.4 uA that Cc then draws from vset outweighs the starved keeper at
+0 C, and XM7 is reconnected on pull_on's delay before XM6 conducts. So vset sags about 90 mV below
+its target, and when first arrives the OTA meets fb 50 mV low and overshoots. In runs of the same
+deck with extra probes the peak moved between 1.054 and 1.109 V with the set of saved vectors,
+which shows how close to the limit this trajectory runs.
+
+Four attempts, each at this crossing with the 100 uA sink, code 31 and 100 pF, on the extraction:
+
+| Attempt | Peak | Other rows |
+|---|---|---|
+| pull_on's capacitor from 50 fF to 0.13 pF (w 8 l 8) | 1.052 V | start-up time at slow up by about 1 us |
+| pull_on's capacitor to 0.29 pF (w 12 l 12) | 1.051 V | start-up time at slow 33.7 us, over 30 us |
+| XM7 reconnected only once a third-size replica of XM6 sees first arrive, latched until the next hold | 1.076 V | at slow the OTA lost its pull-down: with vset above target XM6 stays off, the latch never sets, and code 16 ended at 0.975 V |
+| keeper tail doubled | 1.30 V in the probed deck | at slow, code 31 and 0 pF, the 500 uA start-up peaked at 1.065 V |
+
+None was kept. A fix would take Cc's feedforward out of the hand-over, for example by holding
+cas2 or by letting the OTA's output stage take over from a pre-biased first, and is open.
