@@ -114,8 +114,9 @@ released and the fast stage takes vout to vset. The OTA stays frozen while the c
 the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
 target. The spike paths of the fast stage stay off until pull_on rises a few us later, because
 with vout far below vset they fire in turn and ring with the fast loop. The rail is within 2 mV of
-its final value STARTUP_RANGE us after the start of a 10 us ramp, with no load, a 100 or 500 uA
-sink or a resistor drawing 500 uA (STARTUP_RUN). The drawn bias releases about 1.6 us later than
+its final value 13.1 to 29.1 us after the start of a 10 us ramp, with no load, a 100 or 500 uA
+sink or a resistor drawing 500 uA (the 60 start-up points of the clean-clone CI run on commit
+b4697b8, every leaf extracted). The drawn bias releases about 1.6 us later than
 its schematic at the slow corner.
 
 The SoC's load is on the rail from the start, since the macro has no power-good output. The
@@ -156,7 +157,10 @@ corner and how the model's spread compares with the transistors'.
 ## Results
 
 Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
-of commit c0e9b96 with an empty HOME, run on 2026-12-25. Every one of its 32 rows was met. The hold-switch fault was caught; the divider's generator fault was not, and stands in the pending list with its reason. `signoff/core.toml` ended SIGNOFF PASS and `signoff/north_rail.toml` SIGNOFF OPEN on that one item, and the run exited 0 after 53 minutes on 8 cores. Every leaf is simulated
+of commit b4697b8 with an empty HOME, run on 2026-12-26. Every one of its 38 rows was met. The
+hold-switch fault was caught; the divider's generator fault was not, and stands in the pending list
+with its reason. `signoff/core.toml` ended SIGNOFF PASS and `signoff/north_rail.toml` SIGNOFF OPEN
+on that one item, and the run exited 0 after 36.5 minutes on 8 cores. Every leaf is simulated
 from Magic's extraction of its layout (capacitance only), which the Netlist column calls
 "extracted leaves"; the top level's wiring between the leaves is the estimate on fb and nbias,
 since the macro is not drawn yet. The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V,
@@ -166,20 +170,20 @@ since the macro is not drawn yet. The corners are typical (tt, 1.3 V, 27 C), slo
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
 | Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.301 mV (fast) | extracted leaves | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.83 mV (fast) | extracted leaves | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -4.6 to 4.6 mV | extracted leaves | reported |
-| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.1 mV (fast, 100 pF) | extracted leaves | met |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.7 mV (fast, 0 pF) | extracted leaves | met |
-| Undershoot, stretch (at most 40 mV) | 67.1 mV (fast, 100 pF) | extracted leaves | stretch missed |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.89 mV (fast) | extracted leaves | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -7.3 to 7.1 mV | extracted leaves | reported |
+| Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.6 mV (fast, 100 pF) | extracted leaves | met |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.8 mV (fast, 0 pF) | extracted leaves | met |
+| Undershoot, stretch (at most 40 mV) | 67.6 mV (fast, 100 pF) | extracted leaves | stretch missed |
 | Settling to 2 mV after either edge (at most 10 us) | 2.39 us (slow, 100 pF) | extracted leaves | met |
 | Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 53.9 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 69.9 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 69.7 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
 | Dropout at 500 uA, slow corner (at most 200 mV) | 99.7 mV | extracted leaves | met |
 | Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.8 dB (slow, 1.25 V) | extracted leaves | met |
 | Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.6 uA | extracted leaves | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted leaves | met |
-| Start-up peak, 10 us ramp, codes 16 and 31 (at most 1.05 V) | 1.015 V (fast, 100 pF, code 31) | extracted leaves | met |
-| Output at the end of start-up, code 16 (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
+| Start-up peak, 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 1.05 V) | 1.016 V (typical, 0 pF, code 31) | extracted leaves | met |
+| Output at the end of start-up, code 16, no load (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.4 mV (slow) | extracted leaves | met |
 | Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.0077 mV (fast) | model and extracted leaves | met |
 
@@ -191,16 +195,26 @@ The project's own rows from the design review:
 | Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 62.6 deg (fast) | extracted leaves | met |
 | Slow-loop phase margin with no external load (at least 45 deg) | 69.3 deg (fast, 100 pF) | extracted leaves | met |
 | Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.038 V (fast, 100 pF, code 31) | extracted leaves | met |
-| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.005 mV (slow, 100 pF, code 16) | extracted leaves | met |
-| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF (at most 30 us) | 28.3 us (slow, 100 pF, code 31) | extracted leaves | met |
+| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.0055 mV (slow, 100 pF, code 16) | extracted leaves | met |
+| Start-up peak into a 100 or 500 uA sink that falls to zero below 0.2 V, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.029 V (typical, 0 pF, code 31, 100 uA) | extracted leaves | met |
+| Start-up peak into a resistor that draws 500 uA at the code's output, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.027 V (typical, 0 pF, code 31) | extracted leaves | met |
+| Output at the end of start-up into the 500 uA sink or the resistor, code 16 (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
+| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 30 us) | 28.1 us (slow, 100 pF, code 31) | extracted leaves | met |
+| Start-up time to 2 mV, the same, into the 100 or 500 uA sink or the resistor (at most 30 us) | 29.1 us (slow, 0 pF, code 31, resistor) | extracted leaves | met |
 | Output at 1.1 V of supply, where the OTA is frozen, against 1.5 V, 500 uA, slow (at most 10 mV) | 6.4 mV | extracted leaves | met |
-| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000006 mV | extracted leaves | met |
+| Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000005 mV | extracted leaves | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.108 V | extracted nr_pass | met |
 | Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted leaves | met |
 | OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -58.0 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | extracted leaves | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | extracted leaves | met |
-| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.990 (slow) | model and extracted leaves | met |
+| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.991 (slow) | model and extracted leaves | met |
+
+The untrimmed spread is wider than the 3 sigma of 4.6 mV in the run on c0e9b96, and the model's
+1,000-draw sigma of 1.54 mV in `doc/yield.md` comes from the older netlist. The devices added to
+nr_fast change the netlist that the fixed seeds draw on, so these are other samples: the trim bench
+at typical gives 1.05, 3.26 and 1.50 mV before trim for samples 1 to 3 on commit e216c02, and -5.30,
+-0.57 and 2.87 mV on b4697b8. Their largest error after trim, 1.89 mV, is inside the 5 mV limit.
 
 `signoff run signoff/core.toml` checks the five leaves alone, in the same CI run:
 
@@ -228,40 +242,40 @@ pending list, and the nr_ota failure notes give its cause and the four attempts.
 The restart after a dip of the cell and the slow start-up were closed by one change. An
 under-voltage detector at 1.125 V freezes the OTA while the cell is low, a keeper holds the slow
 loop meanwhile, the undershoot spike path takes its offset from a replica detector so that a
-returning cell no longer fires it, and both spike paths are kept off while the OTA is held. The
-change also moved the dropout at 500 uA from 53.8 mV to the figure in the table, because below
-1.125 V the keeper, not the OTA, holds the output, and its output device runs out of room first.
+returning cell no longer fires it, and both spike paths are kept off until pull_on rises after the
+OTA's release. The change also moved the dropout at 500 uA from 53.8 mV to the figure in the
+table, because below 1.125 V the keeper, not the OTA, holds the output, and its output device runs
+out of room first.
 The design review (SE-1 to SE-9) and the failure notes of nr_bias, nr_ota and nr_fast record the
 attempts and the runs.
 
 ## CI time
 
 `.ci/run` is budgeted at 30 minutes on 8 cores and takes longer. The table gives the clean-clone
-CI run on commit 8b4698f (bias and divider on their schematics) and the one on commit c0e9b96
-(every leaf extracted, the model bench four runs at a time). A bench's time
-runs from its first file to its last, so it includes the time its runs waited for a free core.
-signoff starts the benches in the order of the rows, and the model bench, whose row is the last
-of the locked ones, started 16 and 20 minutes in.
+CI run on commit c0e9b96 and the one on commit b4697b8, which added the loaded start-up rows
+(36 more start-up runs, 48 in all). A bench's time runs from its first file to its last, so it includes the
+time its runs waited for a free core.
 
-| Part | 8b4698f | c0e9b96 |
+| Part | c0e9b96 | b4697b8 |
 |---|---|---|
-| Unit tests | 19 s | 16 s |
-| `signoff/core.toml` | about 30 s | about 40 s |
-| `signoff/north_rail.toml`, rows | 2159 s | 2346 s |
-| `signoff/north_rail.toml`, planted faults | 933 s | 731 s |
-| Whole run | 52.6 min | 52.5 min |
-| model bench (typical / slow / fast) | 1050 / 1141 / 775 s | 639 / 1184 / 576 s |
-| quiescent | 954 s | 1368 s |
-| restart | 669 s | 973 s |
-| loop_fast | 818 s | 907 s |
-| loop_slow | 498 s | 538 s |
-| trim | 473 s | 482 s |
+| Unit tests | 16 s | 16 s |
+| `signoff/core.toml` | about 40 s | about 20 s |
+| `signoff/north_rail.toml`, rows | 2346 s | 1632 s |
+| `signoff/north_rail.toml`, planted faults | 731 s | 497 s |
+| Whole run | 52.5 min | 36.5 min |
+| model bench (typical / slow / fast) | 639 / 1184 / 576 s | 447 / 732 / 323 s |
+| quiescent | 1368 s | 1164 s |
+| startup | not recorded | 1155 s |
+| restart | 973 s | 610 s |
+| loop_fast | 907 s | 451 s |
+| loop_slow | 538 s | 275 s |
+| trim | 482 s | 246 s |
 
-The model bench is the long pole. At the slow corner its block operating point takes about
-6 minutes, and its 32 mismatch samples at two blocks each and its 32 trim codes take about
-13 minutes more, four runs at a time. The divider's planted fault reruns it at all three corners
-(731 s). With every leaf extracted, quiescent and restart grew too. The whole run stays over
-budget, and the pending list says so.
+Benches whose decks did not change took 15 to 50 % less time on b4697b8. What else ran on the machine
+during the earlier run was not recorded, so the two columns compare the benches' shares rather
+than their absolute times. The model bench at the slow corner, quiescent and startup are the long
+poles, and the divider's planted fault reruns the model bench at all three corners. The whole run
+stays over budget, and the pending list says so.
 
 ## Using it
 
