@@ -159,7 +159,8 @@ xhp held run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0
 xhn held run vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull_on = run, rising about 1 us late, and pull_off its complement
-* pull_on also lets nr_fast's spike paths act, once the rail has come up to vset.
+* pull_on also lets nr_fast's spike paths act. In the start-up runs at the three corners the rail
+* has come up to vset by then.
 * On release first must come down from vdd before XM6 conducts, and with XM7 reconnected at once
 * vset sagged about 70 mV below the rail's level in a deep dip. XM7 is reconnected once first has
 * come down, on a 26 nA copy of the core current into about 60 fF, and opened at once.

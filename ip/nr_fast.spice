@@ -70,7 +70,7 @@ xnull comp nz vout vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96
 * regulation and in a load step its Vgs is the lag itself, under 0.1 V, so it stays off.
 * about 6 kOhm, the nulling resistance near 50 uA
 xnull_fixed comp null_clamp vss sky130_fd_pr__res_high_po w=0.35 l=6.5
-* Anything from W 2 to 8 started cleanly at slow.
+* W 2 and W 8 both started cleanly at slow, so the width is not critical.
 xnull_clamp null_clamp vset vout vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * spike path reference
