@@ -8,7 +8,7 @@ vreference vref_source 0 0.6
 rreference vref_source vref 1k
 
 * fb at vref, so the keeper sits balanced
-xbias vdd 0 vref vref nbias gate vset run start held pull_on nr_bias
+xbias vdd 0 vref vref nbias gate vset run start pull_on nr_bias
 
 * nbias load
 * Six unit mirrors stand for the gates that nr_fast and nr_ota hang on nbias, with the wire

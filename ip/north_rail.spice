@@ -5,7 +5,7 @@
 xpass vdd gate vout nr_pass
 xfast vdd vss vset vsense vout gate nbias pull_on nr_fast
 xota vdd vss vref fb ota_out nbias run start pull_on nr_ota
-xbias vdd vss vref fb nbias gate vset run start held pull_on nr_bias
+xbias vdd vss vref fb nbias gate vset run start pull_on nr_bias
 xdivider vdd vss vout fb trim0 trim1 trim2 trim3 trim4 nr_divider
 
 * estimated wire loads between the leaves

@@ -1,6 +1,6 @@
 * nr_bias: beta-multiplier bias, start-up hold and under-voltage freeze
 
-.subckt nr_bias vdd vss vref fb nbias gate vset run start held pull_on
+.subckt nr_bias vdd vss vref fb nbias gate vset run start pull_on
 
 * core mirror
 * lvt at L 4 for output resistance, 0.5 uA at Vsg 0.54 V (0.65 V slow)

@@ -759,7 +759,7 @@ def draw_bias():
          ["leak3", "hold", "run", "vdd", "start_mid", "start_n", "fresh", "cell_ok_n", "cell_ok", "held", "start",
           "ready", "pull_off", "low"]),
     ]
-    ports = {"vdd", "vss", "vref", "fb", "nbias", "gate", "vset", "run", "start", "held", "pull_on"}
+    ports = {"vdd", "vss", "vref", "fb", "nbias", "gate", "vset", "run", "start", "pull_on"}
     return stage(d, x, 1000, nmos, pmos, ports)
 
 

@@ -36,7 +36,7 @@ def circuits():
 * The return passes a low-pass near 0.2 nHz, so the loop sets the operating point and is open in AC.
 vreference_ota vref_ota_source 0 {divider.REFERENCE}
 rreference_ota vref_ota_source vref_ota 1k noisy=0
-xbias_ota vdd 0 vref_ota fb_ota nbias_ota vdd vset_ota run_ota start_ota held_ota pull_ota nr_bias
+xbias_ota vdd 0 vref_ota fb_ota nbias_ota vdd vset_ota run_ota start_ota pull_ota nr_bias
 xota vdd 0 vref_ota fb_ota vset_ota nbias_ota run_ota start_ota pull_ota nr_ota
 * input of the fast stage, estimated
 cinput_ota vset_ota 0 {FAST_INPUT_CAP}
@@ -48,7 +48,7 @@ vinject fb_ota held dc {-LEVEL_SHIFT} ac 1
 * fast loop and pass device, vset held, divider at mid-code as part of the load
 vreference_fast vref_fast_source 0 {divider.REFERENCE}
 rreference_fast vref_fast_source vref_fast 1k noisy=0
-xbias_fast vdd 0 vref_fast fb_fast nbias_fast gate_fast vset_fast run_fast start_fast held_fast pull_fast nr_bias
+xbias_fast vdd 0 vref_fast fb_fast nbias_fast gate_fast vset_fast run_fast start_fast pull_fast nr_bias
 vset_fast vset_fast 0 {VSET} ac 1
 xfast vdd 0 vset_fast vout_fast vout_fast gate_fast nbias_fast pull_fast nr_fast
 xpass vdd gate_fast vout_fast nr_pass

@@ -16,7 +16,6 @@ END = "<!-- end of characteristics -->"
 CORNERS = ("typical", "slow", "fast")
 
 # The start-up lines take the no-load row and the rows of both loads together
-STARTUP_ROWS = {figure: (f"startup_{figure}", f"startup_{figure}_sink", f"startup_{figure}_resistor") for figure in ("peak", "time")}
 STARTUP_LOADS = "no load, a 100 or 500 uA sink, or a resistor drawing 500 uA"
 
 # parameter, row or rows, conditions, limit, source, how (worst is max or min over the runs)
@@ -34,8 +33,8 @@ LINES = [
     ("Supply rejection at 1 kHz", "supply_rejection", "500 uA, vdd 1.25 and 1.5 V", "at least 45 dB", "extracted leaves", "min"),
     ("Quiescent current", "quiescent", "no load, typical corner", "at most 35 uA", "extracted leaves", "max"),
     ("Output noise, 100 Hz to 10 kHz", "output_noise", "50 and 500 uA, reference excluded", "at most 30 uVrms", "extracted leaves, .noise", "max"),
-    ("Start-up peak", STARTUP_ROWS["peak"], f"10 us ramp, codes 16 and 31, 0 and 100 pF, {STARTUP_LOADS}", "at most 1.05 V", "extracted leaves", "max"),
-    ("Start-up time to 2 mV", STARTUP_ROWS["time"], f"from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF, {STARTUP_LOADS}", "at most 30 us", "extracted leaves", "max"),
+    ("Start-up peak", ("startup_peak", "startup_peak_sink", "startup_peak_resistor"), f"10 us ramp, codes 16 and 31, 0 and 100 pF, {STARTUP_LOADS}", "at most 1.05 V", "extracted leaves", "max"),
+    ("Start-up time to 2 mV", ("startup_time", "startup_time_sink", "startup_time_resistor"), f"from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF, {STARTUP_LOADS}", "at most 30 us", "extracted leaves", "max"),
     ("Restart peak", "restart_peak", "cell dips to 1.1 and 0.9 V, 50 uA", "at most 1.05 V", "extracted leaves", "max"),
     ("Output after the 0.9 V dip, over its level in the dip", "restart_floor", "lowest after the return, 50 uA", "at least 0 mV", "extracted leaves", "min"),
     ("Output held below the under-voltage threshold", "held_regulation", "1.1 V against 1.5 V, 500 uA, slow corner", "at most 10 mV", "extracted leaves", "max"),
