@@ -3,6 +3,9 @@
 .include common.spice
 
 .param cload=100p
+* maximum time step of the transient
+.param tmax=20n
+.csparam tstep_max={tmax}
 vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail
 cload vout 0 {cload}
@@ -19,7 +22,7 @@ rload vout 0 r={vtarget/max(iresistor, 1e-15)}
 * The reference is already up when the cell is connected
 .control
 set num_threads=1
-tran 10n 80u 0 20n
+tran 10n 80u 0 $&tstep_max
 meas tran peak_v max v(vout) from=0 to=80u
 meas tran final_v find v(vout) at=79.9u
 meas tran bias_v find v(xdut.xcore.xbias.rtop) at=79.9u

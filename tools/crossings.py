@@ -25,6 +25,10 @@ BENCHES = [
     ("nr_bias", "startup", ["--at", "code=31", "--at", "cload=100p"]),
 ]
 
+# Start-up into a sink at the slow, cold top of the supply, at the converged step of its own row
+CONVERGED = ("nr_bias", "startup", ["--at", "code=16,31", "--at", "cload=100p", "--at", "iload=50u,100u,150u,250u",
+                                    "--at", "iresistor=0", "--at", "tmax=2.5n", "-j", "4"], "slow_cold_top")
+
 
 def simulate(bench, corner, points):
     """signoff's own table of one bench at one crossing."""
@@ -67,13 +71,13 @@ def main():
     lines += [f"| {name} | {text} |" for name, text in CROSSINGS.items()]
     # The table is written after every run, so a run cut short still shows what it reached
     failed = 0
-    for block, bench, points in BENCHES:
-        for corner in CROSSINGS:
-            rows, command, ran = simulate(bench, corner, points)
-            failed += not ran
-            lines += ["", f"{block}, `{command}`", "", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
-                      "|---|---|---|---|---|---|---|---|", *rows]
-            Path(args.out).write_text("\n".join(lines) + "\n")
+    runs = [(block, bench, points, corner) for block, bench, points in BENCHES for corner in CROSSINGS]
+    for block, bench, points, corner in runs + [CONVERGED]:
+        rows, command, ran = simulate(bench, corner, points)
+        failed += not ran
+        lines += ["", f"{block}, `{command}`", "", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+                  "|---|---|---|---|---|---|---|---|", *rows]
+        Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 1 if failed else 0
 
