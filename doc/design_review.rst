@@ -610,3 +610,9 @@ stands in ``signoff/pending``.
      - Serious
      - Nulling switch on vset; spike paths wait for pull_on.
      - ``startup`` load rows
+   * - RUN-12
+     - ss, 0 C, 1.5 V, sink: pbias's start-up lag overdrove vcas; cas2 lifted vset through Cc; peaks
+       to 1.17 V at a converged step.
+     - Serious
+     - XCP lets go once XM9 conducts; start-up deck at 10 ns.
+     - ``startup_peak_converged``

@@ -293,31 +293,58 @@ from that level. The rail never falls below its level in the dip, which the rest
 checks, and never overshoots. The release costs a short sag, because first must come down from vdd
 before XM6 conducts again.
 
-## Open: the hand-over overshoots at the slow, cold crossing at the top of the supply
+## Start-up at the slow, cold top of the supply: pbias's lag lifted vset
 
-`make crossings` on commit ec7c09d runs the start-up bench at ss, 0 C and 1.5 V (R and C high)
-with code 31 and 100 pF. Into the 100 uA sink it peaks at 1.054 V, against 1.05 V. With no load it
-peaks at 1.032 V, and the 500 uA sink and the resistor stay below 1.03 V. Before the start-up
-change of the nr_fast notes the same point gave 1.073 V with 100 uA and 1.462 V with 500 uA.
+`make crossings` on commit ec7c09d ran the start-up bench at ss, 0 C and 1.5 V (R and C high) with
+code 31 and 100 pF at the deck's maximum time step of 20 ns, and read 1.054 V into the 100 uA sink.
+That step had not converged there. These notes once read the peak's moving between 1.054 and
+1.109 V with the set of saved vectors as a sign that the trajectory ran close to the limit; that
+reading was wrong, since the peak depended on the time step, and the four attempts that were tried
+against it were judged at 20 ns, so their figures do not show what they did:
 
-The peak comes from the hand-over between the keeper and the OTA after the release, not from the
-fast loop. While first comes down from vdd (about 6 us at this crossing) XM6 is off and only the
-keeper drives vset. The OTA's input stage still acts on vset through Cc, because fb below vref
-moves current into XM2, and cas2, the cascode source on which Cc returns, falls with it (0.5 to
-0.28 V over 5 us). The 0.3 to 0.4 uA that Cc then draws from vset outweighs the starved keeper at
-0 C, and XM7 is reconnected on pull_on's delay before XM6 conducts. So vset sags about 90 mV below
-its target, and when first arrives the OTA meets fb 50 mV low and overshoots. In runs of the same
-deck with extra probes the peak moved between 1.054 and 1.109 V with the set of saved vectors,
-which shows how close to the limit this trajectory runs.
-
-Four attempts, each at this crossing with the 100 uA sink, code 31 and 100 pF, on the extraction:
-
-| Attempt | Peak | Other rows |
+| Attempt, judged at 20 ns | Peak | Other rows |
 |---|---|---|
 | pull_on's capacitor from 50 fF to 0.13 pF (w 8 l 8) | 1.052 V | start-up time at slow up by about 1 us |
 | pull_on's capacitor to 0.29 pF (w 12 l 12) | 1.051 V | start-up time at slow 33.7 us, over 30 us |
 | XM7 reconnected only once a third-size replica of XM6 sees first arrive, latched until the next hold | 1.076 V | at slow the OTA lost its pull-down: with vset above target XM6 stays off, the latch never sets, and code 16 ended at 0.975 V |
 | keeper tail doubled | 1.30 V in the probed deck | at slow, code 31 and 0 pF, the 500 uA start-up peaked at 1.065 V |
 
-None was kept. A fix would take Cc's feedforward out of the hand-over, for example by holding
-cas2 or by letting the OTA's output stage take over from a pre-biased first, and is open.
+At a 2.5 ns step (`signoff sim bench/crossings.toml startup --corner slow_cold_top` with 100 pF,
+before the change below) the crossing peaks as follows, against 1.05 V:
+
+| Sink | Code 16 | Code 31 |
+|---|---|---|
+| 50 uA | 1.011 V | 1.038 V |
+| 100 uA | 1.063 V | 1.166 V |
+| 150 uA | 1.041 V | 1.145 V |
+| 250 uA | 1.001 V | 1.045 V |
+
+A probed run of the case at code 31 with 100 uA shows the cause. The cell passes 1.125 V at 7.5 us
+and ramps on to 1.5 V at 10 us. Until run rises, at 9.2 us, the start-up window keeps XCP on
+pbias, so its charging current, about 3.2 pF times 0.15 V/us, runs through XM9, and XM10 copies
+it into XM11. vcas rose to 0.95 V against its working 0.78 V, cas2 followed it from 0.03 to 0.56 V,
+since XM2C conducts from first, which is pinned to vdd, and through Cc cas2 carried vset from 0.54
+to 1.10 V while the rail, into the sink, still rang below 0.7 V. Once run rose the rail followed
+vset to its peak, and at code 31 the OTA then met fb far from vref at the hand-over and overshot.
+At 1.15 V the ramp is over before the window closes, so the three corners did not show it.
+
+Diagnostic runs of the extracted netlist with devices inserted, at 2.5 ns, with code 16 and 31,
+100 pF and the 100 uA sink. These ran without the kit's hsa compatibility setting that signoff
+gives ngspice, so they show the direction of each change, not its figure; the unchanged netlist
+read 1.051 and 1.121 V in them.
+
+| Attempt | Code 16 | Code 31 |
+|---|---|---|
+| an ideal clamp that sinks current from cas2 above 0.42 V | 0.977 V | 1.043 V |
+| the same above 0.34 V, 33 mV over cas2's working level | 0.951 V | 1.017 V |
+| first held 0.5 V below vdd during the hold rather than at vdd, ideal | 1.111 V | 1.184 V |
+| 20 pF switched onto vset until pull_on rises | 1.279 V | 1.338 V |
+| XCP's bottom plate on a 0.21 uA sink from nbias, to cap its current | 1.340 V | 1.333 V |
+| XCP cut to 0.03 pF | 1.175 V | 1.125 V |
+| XCP cut off once XM9 carries half of its working current | 0.951 V | 1.011 V |
+
+The last is built. XCPL, in series with XCPS, opens when pbias_ok rises, and pbias_ok compares a
+copy of XM9 (XDP) with 0.1 uA from nbias (XDN), half of XM8's current. XCP still lags pbias until
+the cascode bias works, and lets go before its charging current can overdrive XM9. In regulation
+the comparison costs about 0.1 uA. The start-up rows and the crossing's rows run after the change
+are given in the commit that carries it and in the README.
