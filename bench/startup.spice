@@ -3,10 +3,8 @@
 .include common.spice
 
 .param cload=100p
-* Maximum time step of the transient. At 20 ns one start-up into a sink at the slow corner fell
-* into a limit cycle that 10 and 5 ns do not show; the rows' worst cases move by under 5 mV from
-* 10 to 5 ns.
-.param tmax=10n
+* maximum time step of the transient
+.param tmax=20n
 .csparam tstep_max={tmax}
 vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vout north_rail

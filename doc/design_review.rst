@@ -611,8 +611,8 @@ stands in ``signoff/pending``.
      - Nulling switch on vset; spike paths wait for pull_on.
      - ``startup`` load rows
    * - RUN-12
-     - ss, 0 C, 1.5 V, sink: pbias's start-up lag overdrove vcas; cas2 lifted vset through Cc; peaks
-       to 1.17 V at a converged step.
+     - ss, 0 C, 1.5 V, sink: pbias's start-up lag overdrives vcas; cas2 lifts vset through Cc;
+       1.166 V at a converged step.
      - Serious
-     - XCP lets go once XM9 conducts; start-up deck at 10 ns.
+     - Open. One attempt closed it but sent a slow start-up into a limit cycle.
      - ``startup_peak_converged``

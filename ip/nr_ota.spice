@@ -80,17 +80,6 @@ XMH first run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 p
 * off afterwards, because on a falling cell it held pbias up and starved the cascodes.
 * 3.2 pF
 XCP pbias_start vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XCPS pbias_start start pbias_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XCP also lets go once XM9 carries half of its working current, so that on a fast ramp its
-* charging current cannot overdrive XM9, lift vcas through XM10, and with it cas2 and, through
-* Cc, vset while the rail still lags under load. matched to XCPS, in series with it
-XCPL pbias_mid pbias_low pbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copy of XM9, so it carries XM9's current
-XDP pbias_ok pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* about 0.1 uA from nbias, half of XM8's 0.21 uA, so pbias_ok rises once XM9 carries more
-XDN pbias_ok nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pbias_low = not pbias_ok, minimal lvt
-XDIP pbias_low pbias_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDIN pbias_low pbias_ok vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCPS pbias start pbias_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends nr_ota

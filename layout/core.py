@@ -858,7 +858,7 @@ def draw_fast():
 
 def draw_ota():
     nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "run", "start", "tail", "cas1", "cas2", "mirror", "first",
-            "vcas", "sink", "pbias", "load1", "load2", "pull", "pbias_start", "pull_on", "pbias_ok", "pbias_low"]
+            "vcas", "sink", "pbias", "load1", "load2", "pull", "pbias_start", "pull_on"]
     side = 100000
     left = side + 5000
     d = Drawing("nr_ota", {net: left + k * CHANNEL for k, net in enumerate(nets)})
@@ -878,16 +878,12 @@ def draw_ota():
     pair = units("ABBA", ("fb", "tail", "cas1"), ("vref", "tail", "cas2"))
     cascodes = units("ABBABAAB", ("vcas", "cas1", "mirror"), ("vcas", "cas2", "first"))
     nmos = [
-        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small), chain(1000, 500, [("pull_on", ["pull", "vset"])]),
-                       chain(420, 4000, [("nbias", ["vss", "pbias_ok"])])],
-         ["nbias", "vcas", "pull", "tail", "sink", "pull_on"], ["pull", "vss", "tail", "vcas", "sink", "vset", "pbias_ok"]),
+        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small), chain(1000, 500, [("pull_on", ["pull", "vset"])])],
+         ["nbias", "vcas", "pull", "tail", "sink", "pull_on"], ["pull", "vss", "tail", "vcas", "sink", "vset"]),
         ("nfet_01v8_lvt", islands_of(pair, 6000, 2000), ["fb", "vref", "tail"], ["tail", "cas1", "cas2"]),
         ("nfet_01v8_lvt", islands_of(cascodes, 4000, 4000) + [chain(2000, 1000, [("nbias", ["sink", "pbias"])]),
-                                                            chain(2000, 500, [("pbias_low", ["pbias", "pbias_mid"]),
-                                                                              ("start", ["pbias_mid", "pbias_start"])]),
-                                                            chain(420, 500, [("pbias_ok", ["vss", "pbias_low"])])],
-         ["vcas", "cas1", "cas2", "nbias", "start", "pbias_low", "pbias_ok"],
-         ["cas1", "cas2", "mirror", "first", "sink", "pbias", "pbias_start", "vss", "pbias_low"]),
+                                                            chain(2000, 500, [("start", ["pbias", "pbias_start"])])],
+         ["vcas", "cas1", "cas2", "nbias", "start"], ["cas1", "cas2", "mirror", "first", "sink", "pbias", "pbias_start"]),
     ]
 
     # PMOS: mirror, its cascodes, then the output device with its hold switch and the cascode bias pair
@@ -898,9 +894,8 @@ def draw_ota():
         ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
         ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 6 + ["vdd"]]], 10000, 6000)
          + [chain(4000, 1000, [("run", ["first", "vdd"])])]
-         + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000)
-         + [chain(5000, 8000, [("pbias", ["vdd", "pbias_ok"])]), chain(420, 350, [("pbias_ok", ["vdd", "pbias_low"])])],
-         ["first", "run", "pbias", "vdd", "vcas", "pbias_ok"], ["vdd", "vset", "first", "pbias", "vcas", "pbias_ok", "pbias_low"]),
+         + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
+         ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
     ]
     return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run", "start", "pull_on"})
 

@@ -235,9 +235,12 @@ CI, with `make crossings` on 2026-12-26 on commit ec7c09d; `doc/crossings.md` ho
 The OTA's supply coupling is -57.3 dB at worst (fast, 70 C, 1.5 V, passives high) and -71.4 dB at
 the fast, hot, 1.15 V crossing that missed (-47.4 dB) before its output device was resized. The
 start-up runs use code 31, so they miss the mid-code final-output rows, which do not apply to
-them. One row that applies is missed. At ss, 0 C and 1.5 V with R and C high, start-up into the
-100 uA sink at code 31 and 100 pF peaks at 1.054 V against the 1.05 V limit. It stands in the
-pending list, and the nr_ota failure notes give its cause and the four attempts.
+them. Those start-up tables ran at the deck's 20 ns step, which reads this crossing's peaks low.
+At ss, 0 C and 1.5 V with R and C high, start-up into a sink with 100 pF fails at codes 16 and 31.
+At a 2.5 ns step (the row startup_peak_converged, run with `signoff sim bench/crossings.toml
+startup --corner slow_cold_top` on commit 309807b, not yet through `make crossings`) the 100 uA
+sink peaks at 1.063 V at code 16 and 1.166 V at code 31, and 150 uA at 1.145 V at code 31, against
+1.05 V. It stands in the pending list, and the nr_ota failure notes give its cause and the attempts.
 
 The restart after a dip of the cell and the slow start-up were closed by one change. An
 under-voltage detector at 1.125 V freezes the OTA while the cell is low, a keeper holds the slow

@@ -209,15 +209,16 @@ The drawn leaves as layout/core.py writes them (make layout, run of 2026-12-26).
 
 Every row of the specification and of the project is met on the extracted leaves at the three
 corners except the two stretch goals (clean-clone CI run on commit b4697b8 of 2026-12-26). One case
-outside the three corners misses. At ss, 0 C and 1.5 V with resistors and capacitors high, start-up
-into a 100 uA load at code 31 with 100 pF peaks at 1.054 V, against 1.05 V (`make crossings` on
-2026-12-26).
+outside the three corners fails. At ss, 0 C and 1.5 V with resistors and capacitors high, start-up
+into a sink with 100 pF fails at codes 16 and 31: into 100 uA it peaks at 1.063 V at code 16 and at
+1.166 V at code 31, and into 150 uA at 1.145 V at code 31, against 1.05 V (`signoff sim
+bench/crossings.toml startup` at a 2.5 ns step on commit 309807b of 2026-12-26).
 
 | Row | Limit | Best figure | Why it is missed |
 |---|---|---|---|
 | Quiescent current, stretch | at most 20 uA | 33.6 uA | The 16 uA minimum-load sink keeps the fast loop stable with no load. An adaptive-bias variant is later work. |
 | Undershoot, stretch | at most 40 mV | 67.6 mV (fast, 100 pF) | The class-A fast stage slews the pass gate at the light end of the step. |
-| Start-up peak at ss, 0 C, 1.5 V, code 31, 100 pF, 100 uA sink | at most 1.05 V | 1.054 V | After the release the slow loop's hand-over from the keeper to the OTA overshoots there. Four attempts did not close it. |
+| Start-up peak at ss, 0 C, 1.5 V, 100 pF, into a sink | at most 1.05 V | fails: 1.063 V at code 16 and 1.166 V at code 31 (100 uA) | The OTA's cascode bias overshoots on the fast ramp and lifts vset through Cc while the rail lags. One attempt that closed it sent a start-up at the slow corner into a limit cycle. |
 
 Start-up and dips of the cell are handled by an under-voltage detector at 1.125 V. While the cell
 is below it the slow loop's OTA is frozen, a small keeper holds the regulation, and the pass gate

@@ -343,8 +343,14 @@ read 1.051 and 1.121 V in them.
 | XCP cut to 0.03 pF | 1.175 V | 1.125 V |
 | XCP cut off once XM9 carries half of its working current | 0.951 V | 1.011 V |
 
-The last is built. XCPL, in series with XCPS, opens when pbias_ok rises, and pbias_ok compares a
-copy of XM9 (XDP) with 0.1 uA from nbias (XDN), half of XM8's current. XCP still lags pbias until
-the cascode bias works, and lets go before its charging current can overdrive XM9. In regulation
-the comparison costs about 0.1 uA. The start-up rows and the crossing's rows run after the change
-are given in the commit that carries it and in the README.
+The last was built and drawn: XCPL, in series with XCPS, opened when pbias_ok rose, and pbias_ok
+compared a copy of XM9 with 0.1 uA from nbias, half of XM8's current. DRC and LVS were clean. At
+the crossing, `signoff sim bench/crossings.toml startup` at 2.5 ns gave every one of the eight
+points its final output as its peak (0.950 and 1.0133 V), with start-up in 23.5 to 25.9 us. At
+the slow corner, though, the clean-clone CI run on that commit (9238fce, start-up deck at 10 ns)
+had code 31, 100 pF and the 100 uA sink fall into the fast loop's limit cycle at low vout (see
+the nr_fast notes): 1.134 V and 45.3 us against 1.05 V and 30 us, where the netlist without the
+change reads 1.016 V and 26.6 us at the same step and point, and the row for the least Vds - Vdsat
+at 1.14 V read -30.2 mV against at least 50 mV. With the change, code 16 at the same
+point fell into it at 20 ns and not at 10 or 5 ns. The change was left out. It is the first
+attempt judged at a converged step, and the case stays open in the pending list.
