@@ -352,5 +352,15 @@ had code 31, 100 pF and the 100 uA sink fall into the fast loop's limit cycle at
 the nr_fast notes): 1.134 V and 45.3 us against 1.05 V and 30 us, where the netlist without the
 change reads 1.016 V and 26.6 us at the same step and point, and the row for the least Vds - Vdsat
 at 1.14 V read -30.2 mV against at least 50 mV. With the change, code 16 at the same
-point fell into it at 20 ns and not at 10 or 5 ns. The change was left out. It is the first
+point fell into it at 20 ns and not at 10 or 5 ns (0.966 and 0.962 V), and code 31 at 5 ns did
+not (1.0133 V, 29.2 us). So the change left those start-ups on the edge of the limit cycle, where
+the step decides which way they go, and the deck would need a 5 ns step at the three corners for
+its rows to be read. The change was left out. It is the first
 attempt judged at a converged step, and the case stays open in the pending list.
+
+The start-up deck's own step stays at 20 ns. Halving it moved the highest start-up peak of the
+typical corner from 1.0290 to 1.0294 V (0 pF, code 31, 100 uA sink) and that of the slow corner
+from 1.0162 to 1.0160 V (100 pF, code 31, 100 uA sink), in `signoff sim signoff/north_rail.toml
+startup` runs on commit 4446798. At the fast corner the loaded code-31 points read 1.0130 V at
+both steps, but the corner's highest peak, 1.0146 V with no load at 100 pF and code 31, was not
+rerun at 10 ns, so that check is not done.
