@@ -4,6 +4,7 @@
 import argparse
 import subprocess
 import sys
+import tomllib
 from datetime import date
 from pathlib import Path
 
@@ -25,9 +26,17 @@ BENCHES = [
     ("nr_bias", "startup", ["--at", "code=31", "--at", "cload=100p"]),
 ]
 
-# Start-up into a sink at the slow, cold top of the supply, at the converged step of its own row
-CONVERGED = ("nr_bias", "startup", ["--at", "code=16,31", "--at", "cload=100p", "--at", "iload=50u,100u,150u,250u",
-                                    "--at", "iresistor=0", "--at", "tmax=2.5n", "-j", "4"], "slow_cold_top")
+
+
+def converged_run():
+    """Start-up into a sink at the slow, cold top of the supply, at the points of its own row."""
+    with open(CONFIG, "rb") as config:
+        row = next(spec for spec in tomllib.load(config)["spec"] if spec["name"] == "startup_peak_converged")
+    points = []
+    for name, values in row["at"].items():
+        values = values if isinstance(values, list) else [values]
+        points += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+    return ("nr_bias", "startup", points + ["-j", "4"], row["corners"][0])
 
 
 def simulate(bench, corner, points):
@@ -73,7 +82,7 @@ def main():
     # The table is written after every run, so a run cut short still shows what it reached
     failed = 0
     runs = [(block, bench, points, corner) for block, bench, points in BENCHES for corner in CROSSINGS]
-    for block, bench, points, corner in runs + [CONVERGED]:
+    for block, bench, points, corner in runs + [converged_run()]:
         rows, command, ran = simulate(bench, corner, points)
         failed += not ran
         lines += ["", f"{block}, `{command}`", "", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
