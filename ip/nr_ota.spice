@@ -47,8 +47,21 @@ XM8 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.12
 XM8C pbias nbias sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA/um strong inversion, sits 0.12 to 0.15 V above the cascode Vsg
 XM9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* matched to XM9, long channel for a stiff vcas current
-XM10 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vcas has its own bias, apart from pbias. During the start-up window XCP's charging current
+* runs through XM9, and when XM10 copied it, vcas rose to 0.95 V against 0.78 V at ss, 0 C and
+* 1.5 V, cas2 followed, and Cc lifted vset ahead of a rail that lagged under load.
+* as XM8
+XM8V sink_v nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as XM8C
+XM8CV pbias_v nbias sink_v vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XM9
+XM9V pbias_v pbias_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* matched to XM9V, long channel for a stiff vcas current
+XM10 vcas pbias_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.5 pF, so that pbias_v lags a rising cell and XM9V conducts with the ramp. Its charging current,
+* at most 0.5 pF times 0.15 V/us, is about a third of XM8V's. Without it vcas came up late at the slow
+* corner, lifted vset in the same way, and the start-up fell into the fast loop's limit cycle.
+XCV pbias_v vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * regular-Vt diode on the tail, 0.15 V above the lvt cascode Vgs
 XM11 vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -858,7 +858,7 @@ def draw_fast():
 
 def draw_ota():
     nets = ["vss", "vdd", "vref", "fb", "vset", "nbias", "run", "start", "tail", "cas1", "cas2", "mirror", "first",
-            "vcas", "sink", "pbias", "load1", "load2", "pull", "pbias_start", "pull_on"]
+            "vcas", "sink", "pbias", "load1", "load2", "pull", "pbias_start", "pull_on", "sink_v", "pbias_v"]
     side = 100000
     left = side + 5000
     d = Drawing("nr_ota", {net: left + k * CHANNEL for k, net in enumerate(nets)})
@@ -870,6 +870,7 @@ def draw_ota():
     mim(d, 1000, 2 * side + 13000, 3430, 3430, "mirror", "vss")
     mim(d, 1000, 2 * side + 24100, 22360, 22360, "vset", "vss")
     mim(d, 1000, 2 * side + 50000, 40000, 40000, "pbias_start", "vss")
+    mim(d, 47000, 2 * side + 73000, 16000, 16000, "pbias_v", "vss")
 
     # NMOS: unit mirrors of nbias with the tail diode, input pair, input cascodes
     mirrors = [("pull", ["pull", "pull"]), ("nbias", ["pull", "vss"]), ("nbias", ["vss", "tail"]),
@@ -878,12 +879,15 @@ def draw_ota():
     pair = units("ABBA", ("fb", "tail", "cas1"), ("vref", "tail", "cas2"))
     cascodes = units("ABBABAAB", ("vcas", "cas1", "mirror"), ("vcas", "cas2", "first"))
     nmos = [
-        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small), chain(1000, 500, [("pull_on", ["pull", "vset"])])],
-         ["nbias", "vcas", "pull", "tail", "sink", "pull_on"], ["pull", "vss", "tail", "vcas", "sink", "vset"]),
+        ("nfet_01v8", [chain(2000, 2000, mirrors), chain(420, 2000, small), chain(1000, 500, [("pull_on", ["pull", "vset"])]),
+                       chain(420, 2000, [("nbias", ["vss", "sink_v"])])],
+         ["nbias", "vcas", "pull", "tail", "sink", "pull_on"], ["pull", "vss", "tail", "vcas", "sink", "vset", "sink_v"]),
         ("nfet_01v8_lvt", islands_of(pair, 6000, 2000), ["fb", "vref", "tail"], ["tail", "cas1", "cas2"]),
         ("nfet_01v8_lvt", islands_of(cascodes, 4000, 4000) + [chain(2000, 1000, [("nbias", ["sink", "pbias"])]),
-                                                            chain(2000, 500, [("start", ["pbias", "pbias_start"])])],
-         ["vcas", "cas1", "cas2", "nbias", "start"], ["cas1", "cas2", "mirror", "first", "sink", "pbias", "pbias_start"]),
+                                                            chain(2000, 500, [("start", ["pbias", "pbias_start"])]),
+                                                            chain(2000, 1000, [("nbias", ["sink_v", "pbias_v"])])],
+         ["vcas", "cas1", "cas2", "nbias", "start"],
+         ["cas1", "cas2", "mirror", "first", "sink", "pbias", "pbias_start", "sink_v", "pbias_v"]),
     ]
 
     # PMOS: mirror, its cascodes, then the output device with its hold switch and the cascode bias pair
@@ -894,8 +898,9 @@ def draw_ota():
         ("pfet_01v8_lvt", islands_of(loads, 10000, 4000), ["pbias", "load1", "load2"], ["load1", "load2", "mirror", "first"]),
         ("pfet_01v8_lvt", islands_of([["first", ["vdd", "vset"] * 6 + ["vdd"]]], 10000, 6000)
          + [chain(4000, 1000, [("run", ["first", "vdd"])])]
-         + islands_of([["pbias", ["pbias", "vdd", "vcas"]]], 5000, 8000),
-         ["first", "run", "pbias", "vdd", "vcas"], ["vdd", "vset", "first", "pbias", "vcas"]),
+         + [chain(5000, 8000, [("pbias", ["pbias", "vdd"])])]
+         + [chain(5000, 8000, [("pbias_v", ["pbias_v", "vdd"]), ("pbias_v", ["vdd", "vcas"])])],
+         ["first", "run", "pbias", "vdd", "vcas", "pbias_v"], ["vdd", "vset", "first", "pbias", "vcas", "pbias_v"]),
     ]
     return stage(d, x, 2000, nmos, pmos, {"vdd", "vss", "vref", "fb", "vset", "nbias", "run", "start", "pull_on"})
 
