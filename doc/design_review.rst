@@ -598,7 +598,7 @@ stands in ``signoff/pending``.
        gives them, with a check of the extracted macro against every estimate.
      - as FP-1
    * - FP-10
-     - The leaves alone cover 0.123 mm², so the macro cannot reach the 0.1 mm² aim as drawn.
+     - The leaves alone cover 0.121 mm², so the macro cannot reach the 0.1 mm² aim as drawn.
      - Minor
      - Recorded as missed at about 0.16 mm². Reaching it would need the MIMs over the device rows
        of nr_ota and nr_fast, which the kit allows where the rows carry no via2 or met3, with Cc
@@ -611,8 +611,8 @@ stands in ``signoff/pending``.
      - Nulling switch on vset; spike paths wait for pull_on.
      - ``startup`` load rows
    * - RUN-12
-     - ss, 0 C, 1.5 V, sink: pbias's start-up lag overdrives vcas; cas2 lifts vset through Cc;
+     - ss, 0 C, 1.5 V, sink: pbias's start-up lag overdrove vcas; cas2 lifted vset through Cc;
        1.166 V at a converged step.
      - Serious
-     - Open. One attempt closed it but sent a slow start-up into a limit cycle.
+     - XM10 mirrors its own diode, XM9V, with 0.5 pF lag (XCV).
      - ``startup_peak_converged``
