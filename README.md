@@ -55,11 +55,11 @@ list).
 |---|---|---|---|
 | nr_pass | 23 x 53 | 0.0012 | eight instances of 16 fingers, two to a row |
 | nr_fast | 153 x 185 | 0.0282 | MIMs at the left, resistors and device rows at the right |
-| nr_ota | 250 x 288 | 0.0720 | MIMs at the left (Cc and its copy 100 x 100 um each), device rows at the right |
+| nr_ota | 244 x 288 | 0.0704 | MIMs at the left (Cc and its copy 100 x 100 um each), device rows at the right |
 | nr_bias | 121 x 102 | 0.0123 | mirror and K = 4 pair common-centroid, resistor rows with dummies, MIMs over the resistors |
 | nr_divider | 81 x 114 | 0.0093 | 380 units in a 48 by 8 array with dummy columns, tap switches under the tap row, decoder below |
 
-The leaves add up to 0.123 mm², over the 0.1 mm² aimed at for the macro, because nr_ota and
+The leaves add up to 0.121 mm², over the 0.1 mm² aimed at for the macro, because nr_ota and
 nr_fast keep their MIMs beside their devices. In nr_bias the mirror pair (xpa, xpb, with xpo's
 halves around them) and the K = 4 pair (xnb among the four xna units) are common-centroid, and
 each resistor row has a dummy body at both ends, shorted and tied to vss. In nr_divider every unit
@@ -110,13 +110,13 @@ with steps of 3.5 to 4.5 mV.
 At power-up the bias core starts at 0.5 to 0.6 V of supply. Until it runs, nr_bias holds the pass
 gate at vdd and parks vset at vref, and the OTA's output stage is off. Then the pass gate is
 released and the fast stage takes vout to vset. The OTA stays frozen while the cell is below
-1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's cascode bias follows
-the ramp. About 1.3 us after the cell passes 1.125 V the OTA takes over and brings vset to its
-target. The spike paths of the fast stage stay off until pull_on rises a few us later, because
+1.125 V, and meanwhile a small keeper OTA lifts vset from vref and the OTA's two cascode biases
+follow the ramp, pbias through XCP and vcas's own bias through XCV. About 1.3 us after the cell
+passes 1.125 V the OTA takes over and brings vset to its target. The spike paths of the fast stage stay off until pull_on rises a few us later, because
 with vout far below vset they fire in turn and ring with the fast loop. The rail is within 2 mV of
-its final value 13.1 to 29.1 us after the start of a 10 us ramp, with no load, a 100 or 500 uA
+its final value 14.7 to 29.4 us after the start of a 10 us ramp, with no load, a 100 or 500 uA
 sink or a resistor drawing 500 uA (the 60 start-up points of the clean-clone CI run on commit
-b4697b8, every leaf extracted). The drawn bias releases about 1.6 us later than
+de795a3, every leaf extracted). The drawn bias releases about 1.6 us later than
 its schematic at the slow corner.
 
 The SoC's load is on the rail from the start, since the macro has no power-good output. The
@@ -157,10 +157,13 @@ corner and how the model's spread compares with the transistors'.
 ## Results
 
 Figures below come from the `signoff run signoff/north_rail.toml` of `.ci/run` on a clean clone
-of commit b4697b8 with an empty HOME, run on 2026-12-26. Every one of its 38 rows was met. The
-hold-switch fault was caught; the divider's generator fault was not, and stands in the pending list
-with its reason. `signoff/core.toml` ended SIGNOFF PASS and `signoff/north_rail.toml` SIGNOFF OPEN
-on that one item, and the run exited 0 after 36.5 minutes on 8 cores. Every leaf is simulated
+of commit de795a3 with an empty HOME, run on 2026-12-26 while `make crossings` and `make datasheet`
+shared the machine. 36 of its 38 rows were met. The model bench at the slow corner ran past
+signoff's 30-minute time-out, so the two model rows gave no value at that corner and the run ended
+in SIGNOFF FAIL; the model bench runs of `make datasheet` on commit 34d8cc6 give those two rows at
+the slow corner (0.000226 mV and 0.990), and their worst figures below are over all three corners.
+The run was stopped during the planted faults, after the hold-switch fault had been caught.
+`signoff/core.toml` ended SIGNOFF PASS in the same run. Every leaf is simulated
 from Magic's extraction of its layout (capacitance only), which the Netlist column calls
 "extracted leaves"; the top level's wiring between the leaves is the estimate on fb and nbias,
 since the macro is not drawn yet. The corners are typical (tt, 1.3 V, 27 C), slow (ss, 1.15 V,
@@ -170,19 +173,19 @@ since the macro is not drawn yet. The corners are typical (tt, 1.3 V, 27 C), slo
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
 | Output error at mid-code, 50 and 500 uA (at most 10 mV) | 0.301 mV (fast) | extracted leaves | met |
-| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.89 mV (fast) | extracted leaves | met |
-| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -7.3 to 7.1 mV | extracted leaves | reported |
+| Output error after trim, 20 mismatch samples (at most 5 mV) | 1.97 mV (fast) | extracted leaves | met |
+| Untrimmed error, mean and 3 sigma, 20 samples (stretch, reported) | -5.5 to 3.9 mV | extracted leaves | reported |
 | Undershoot, 50 to 500 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 67.6 mV (fast, 100 pF) | extracted leaves | met |
-| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.8 mV (fast, 0 pF) | extracted leaves | met |
+| Overshoot, 500 to 50 uA in 100 ns, 0 and 100 pF (at most 70 mV) | 55.9 mV (fast, 0 pF) | extracted leaves | met |
 | Undershoot, stretch (at most 40 mV) | 67.6 mV (fast, 100 pF) | extracted leaves | stretch missed |
-| Settling to 2 mV after either edge (at most 10 us) | 2.39 us (slow, 100 pF) | extracted leaves | met |
-| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 53.9 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
-| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 69.7 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
+| Settling to 2 mV after either edge (at most 10 us) | 2.38 us (slow, 100 pF) | extracted leaves | met |
+| Fast-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 50.5 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
+| Slow-loop phase margin, 50 to 500 uA, 0 to 100 pF (at least 45 deg) | 66.3 deg (fast, 50 uA, 100 pF) | extracted leaves | met |
 | Dropout at 500 uA, slow corner (at most 200 mV) | 99.7 mV | extracted leaves | met |
-| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.8 dB (slow, 1.25 V) | extracted leaves | met |
-| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.6 uA | extracted leaves | met; stretch missed |
+| Supply rejection at 1 kHz, 500 uA, 1.25 and 1.5 V (at least 45 dB) | 75.9 dB (slow, 1.25 V) | extracted leaves | met |
+| Quiescent current, no load, typical (at most 35 uA; stretch 20 uA) | 33.8 uA | extracted leaves | met; stretch missed |
 | Output noise, 100 Hz to 10 kHz (at most 30 uVrms) | 14.0 uVrms (slow) | extracted leaves | met |
-| Start-up peak, 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 1.05 V) | 1.016 V (typical, 0 pF, code 31) | extracted leaves | met |
+| Start-up peak, 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 1.05 V) | 1.0133 V (slow, 0 pF, code 31, its final output) | extracted leaves | met |
 | Output at the end of start-up, code 16, no load (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
 | Bias resistor voltage after start-up (at least 10 mV) | 44.4 mV (slow) | extracted leaves | met |
 | Model against transistors over the 32 trim codes, 50 and 500 uA (at most 1.5 mV) | 0.0077 mV (fast) | model and extracted leaves | met |
@@ -191,30 +194,30 @@ The project's own rows from the design review:
 
 | Row (limit) | Worst over the corners | Netlist | Status |
 |---|---|---|---|
-| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 53.5 deg (fast, 100 pF) | extracted leaves | met |
-| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 62.6 deg (fast) | extracted leaves | met |
-| Slow-loop phase margin with no external load (at least 45 deg) | 69.3 deg (fast, 100 pF) | extracted leaves | met |
-| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.038 V (fast, 100 pF, code 31) | extracted leaves | met |
-| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.0055 mV (slow, 100 pF, code 16) | extracted leaves | met |
-| Start-up peak into a 100 or 500 uA sink that falls to zero below 0.2 V, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.029 V (typical, 0 pF, code 31, 100 uA) | extracted leaves | met |
-| Start-up peak into a resistor that draws 500 uA at the code's output, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.027 V (typical, 0 pF, code 31) | extracted leaves | met |
+| Fast-loop phase margin with no external load, 0 to 100 pF (at least 45 deg) | 51.2 deg (fast, 100 pF) | extracted leaves | met |
+| Fast-loop phase margin at 5 pF and 80 uA, between the locked points (at least 45 deg) | 58.6 deg (fast) | extracted leaves | met |
+| Slow-loop phase margin with no external load (at least 45 deg) | 69.4 deg (fast, 100 pF) | extracted leaves | met |
+| Restart after dips of the cell to 1.1 V and 0.9 V, 50 uA (at most 1.05 V) | 1.044 V (fast, 100 pF, code 31) | extracted leaves | met |
+| Lowest output after the 0.9 V dip, over its level in the dip (at least 0 mV) | 0.0047 mV (slow, 100 pF, code 16) | extracted leaves | met |
+| Start-up peak into a 100 or 500 uA sink that falls to zero below 0.2 V, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.0133 V (slow, 0 pF, code 31, 500 uA, its final output) | extracted leaves | met |
+| Start-up peak into a resistor that draws 500 uA at the code's output, codes 16 and 31, 0 and 100 pF (at most 1.05 V) | 1.0133 V (slow, 0 pF, code 31, its final output) | extracted leaves | met |
 | Output at the end of start-up into the 500 uA sink or the resistor, code 16 (0.94 to 0.96 V) | 0.950 V | extracted leaves | met |
-| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 30 us) | 28.1 us (slow, 100 pF, code 31) | extracted leaves | met |
-| Start-up time to 2 mV, the same, into the 100 or 500 uA sink or the resistor (at most 30 us) | 29.1 us (slow, 0 pF, code 31, resistor) | extracted leaves | met |
+| Start-up time to 2 mV from the start of a 10 us ramp, codes 16 and 31, 0 and 100 pF, no load (at most 30 us) | 28.9 us (slow, 100 pF, code 31) | extracted leaves | met |
+| Start-up time to 2 mV, the same, into the 100 or 500 uA sink or the resistor (at most 30 us) | 29.4 us (slow, 100 pF, code 31, 500 uA sink) | extracted leaves | met |
 | Output at 1.1 V of supply, where the OTA is frozen, against 1.5 V, 500 uA, slow (at most 10 mV) | 6.4 mV | extracted leaves | met |
 | Output ripple at rest, no load, 100 pF (at most 1 mV) | 0.0000005 mV | extracted leaves | met |
 | Pass gate above the 0.15 V floor at 500 uA, slow (at least 0.05 V) | 0.108 V | extracted nr_pass | met |
 | Least Vds - Vdsat at ss, 0 C, 1.14 V, 500 uA (at least 50 mV) | 65.9 mV | extracted leaves | met |
-| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -58.0 dB (fast) | extracted nr_ota | met |
+| OTA vset over vdd at 1 kHz, slow loop open (at most -55 dB) | -57.3 dB (fast) | extracted nr_ota | met |
 | Tap switch resistance at codes 0, 16 and 31 (at most 100 kOhm) | 31.9 kOhm (slow) | extracted leaves | met |
 | Divider noise over its 4kTR figure (0.8 to 1.25) | 0.976 (slow) | extracted leaves | met |
-| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.991 (slow) | model and extracted leaves | met |
+| Model noise over the transistors' .noise, code 16, 50 and 500 uA (0.8 to 1.25) | 0.990 (slow) | model and extracted leaves | met |
 
-The untrimmed spread is wider than the 3 sigma of 4.6 mV in the run on c0e9b96, and the model's
-1,000-draw sigma of 1.54 mV in `doc/yield.md` comes from the older netlist. The devices added to
-nr_fast change the netlist that the fixed seeds draw on, so these are other samples: the trim bench
-at typical gives 1.05, 3.26 and 1.50 mV before trim for samples 1 to 3 on commit e216c02, and -5.30,
--0.57 and 2.87 mV on b4697b8. Their largest error after trim, 1.89 mV, is inside the 5 mV limit.
+The devices added to nr_ota change the netlist that the fixed mismatch seeds draw on, so these 20
+samples a corner are other samples than those of the earlier runs, and their untrimmed spread
+(-5.5 to 3.9 mV, 3 sigma about 4.5 mV at typical) is narrower than the -7.3 to 7.1 mV of the run on
+b4697b8. The model's 1,000-draw sigma of 1.54 mV in `doc/yield.md` comes from an older netlist.
+The largest error after trim, 1.97 mV, is inside the 5 mV limit.
 
 `signoff run signoff/core.toml` checks the five leaves alone, in the same CI run:
 
@@ -231,16 +234,13 @@ Every leaf has zero DRC errors in KLayout and Magic and matches its schematic in
 three planted layout faults are caught.
 
 The regulator's blocks were also run once at the corner crossings that the ranges allow, outside
-CI, with `make crossings` on 2026-12-26 on commit ec7c09d; `doc/crossings.md` holds the tables.
-The OTA's supply coupling is -57.3 dB at worst (fast, 70 C, 1.5 V, passives high) and -71.4 dB at
-the fast, hot, 1.15 V crossing that missed (-47.4 dB) before its output device was resized. The
-start-up runs use code 31, so they miss the mid-code final-output rows, which do not apply to
-them. Those start-up tables ran at the deck's 20 ns step, which reads this crossing's peaks low.
-At ss, 0 C and 1.5 V with R and C high, start-up into a sink with 100 pF fails at codes 16 and 31.
-At a 2.5 ns step (the row startup_peak_converged, run with `signoff sim bench/crossings.toml
-startup --corner slow_cold_top` on commit 309807b, not yet through `make crossings`) the 100 uA
-sink peaks at 1.063 V at code 16 and 1.166 V at code 31, and 150 uA at 1.145 V at code 31, against
-1.05 V. It stands in the pending list, and the nr_ota failure notes give its cause and the attempts.
+CI, with `make crossings` on 2026-12-26 on commit 34d8cc6; `doc/crossings.md` holds the tables.
+The OTA's supply coupling is -56.6 dB at worst (fast, 70 C, 1.5 V, passives high), and the fast
+loop's least phase margin there is 47.9 deg (fast, 70 C, 1.15 V, passives low, no load,
+100 pF). The start-up runs use code 31, so they miss the mid-code final-output rows, which do not
+apply to them. At ss, 0 C and 1.5 V with R and C high, start-up into sinks of 50 to 250 uA with
+100 pF, at codes 16 and 31 and at a 2.5 ns step (the row startup_peak_converged), peaks at
+0.957 V at code 16 and at its final output, 1.0133 V, at code 31, against 1.05 V.
 
 The restart after a dip of the cell and the slow start-up were closed by one change. An
 under-voltage detector at 1.125 V freezes the OTA while the cell is low, a keeper holds the slow
@@ -278,7 +278,9 @@ Benches whose decks did not change took 15 to 50 % less time on b4697b8. What el
 during the earlier run was not recorded, so the two columns compare the benches' shares rather
 than their absolute times. The model bench at the slow corner, quiescent and startup are the long
 poles, and the divider's planted fault reruns the model bench at all three corners. The whole run
-stays over budget, and the pending list says so.
+stays over budget, and the pending list says so. The clean-clone run on commit de795a3 shared the machine
+with `make crossings` and `make datasheet`; its rows took 5202 s, and its model bench at the slow
+corner ran past signoff's 30-minute time-out, so it does not measure the budget.
 
 ## Using it
 

@@ -6,7 +6,8 @@ of that run. Every leaf is simulated from its extraction. The start-up runs use 
 highest output, and 100 pF, with no load, the 100 and 500 uA sinks and the resistor, so their
 rows for the final output at mid-code do not apply to them: code 31 settles near 1.013 V. The
 fast-loop runs use no load and 100 pF, and signoff judges every fast-loop row there, the one for
-5 pF and 80 uA too.
+5 pF and 80 uA too. The last table is start-up at slow_cold_top into sinks of 50 to 250 uA at
+codes 16 and 31 with 100 pF, at the 2.5 ns maximum step of its row startup_peak_converged.
 The runs below were made on 2026-12-26.
 
 | Crossing | Process, temperature, supply, passives |
@@ -44,25 +45,25 @@ nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -57.681 | dB | slow_cold_top | -57.681 | -57.681 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -57.478 | dB | slow_cold_top | -57.478 | -57.478 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_hot_bottom`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -71.358 | dB | fast_hot_bottom | -71.358 | -71.358 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -69.016 | dB | fast_hot_bottom | -69.016 | -69.016 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner slow_passives_low`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -64.133 | dB | slow_passives_low | -64.133 | -64.133 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -63.721 | dB | slow_passives_low | -63.721 | -63.721 | met |
 
 nr_ota, `signoff sim bench/crossings.toml ota_supply --corner fast_passives_high`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -57.31 | dB | fast_passives_high | -57.31 | -57.31 | met |
+| vset over vdd at 1 kHz with the slow loop open at that frequency | at most -55 | -56.61 | dB | fast_passives_high | -56.61 | -56.61 | met |
 
 nr_divider, `signoff sim bench/crossings.toml divider_tree --corner slow_cold_top`
 
@@ -100,40 +101,40 @@ nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_cold_top --at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 72.433 | deg | slow_cold_top cload=100p iload=0.0 | 72.433 | 72.433 | met |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 72.433 | deg | slow_cold_top cload=100p iload=0.0 | 72.433 | 72.433 | met |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 72.433 | deg | slow_cold_top cload=100p iload=0.0 | 72.433 | 72.433 | met |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 70.961 | deg | slow_cold_top cload=100p iload=0.0 | 70.961 | 70.961 | met |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 70.961 | deg | slow_cold_top cload=100p iload=0.0 | 70.961 | 70.961 | met |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 70.961 | deg | slow_cold_top cload=100p iload=0.0 | 70.961 | 70.961 | met |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_hot_bottom --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 50.765 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.765 | 50.765 | met |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 50.765 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.765 | 50.765 | met |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 50.765 | deg | fast_hot_bottom cload=100p iload=0.0 | 50.765 | 50.765 | met |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 47.922 | deg | fast_hot_bottom cload=100p iload=0.0 | 47.922 | 47.922 | met |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 47.922 | deg | fast_hot_bottom cload=100p iload=0.0 | 47.922 | 47.922 | met |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 47.922 | deg | fast_hot_bottom cload=100p iload=0.0 | 47.922 | 47.922 | met |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner slow_passives_low --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 61.678 | deg | slow_passives_low cload=100p iload=0.0 | 61.678 | 61.678 | met |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 61.678 | deg | slow_passives_low cload=100p iload=0.0 | 61.678 | 61.678 | met |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 61.678 | deg | slow_passives_low cload=100p iload=0.0 | 61.678 | 61.678 | met |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 59.609 | deg | slow_passives_low cload=100p iload=0.0 | 59.609 | 59.609 | met |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 59.609 | deg | slow_passives_low cload=100p iload=0.0 | 59.609 | 59.609 | met |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 59.609 | deg | slow_passives_low cload=100p iload=0.0 | 59.609 | 59.609 | met |
 
 nr_fast, `signoff sim bench/crossings.toml loop_fast --corner fast_passives_high --at iload=0 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 60.524 | deg | fast_passives_high cload=100p iload=0.0 | 60.524 | 60.524 | met |
-| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 60.524 | deg | fast_passives_high cload=100p iload=0.0 | 60.524 | 60.524 | met |
-| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 60.524 | deg | fast_passives_high cload=100p iload=0.0 | 60.524 | 60.524 | met |
+| Phase margin of the fast loop, slow loop closed (extracted) | at least 45 | 58.828 | deg | fast_passives_high cload=100p iload=0.0 | 58.828 | 58.828 | met |
+| Phase margin of the fast loop with only the minimum-load sink on vout, slow loop closed | at least 45 | 58.828 | deg | fast_passives_high cload=100p iload=0.0 | 58.828 | 58.828 | met |
+| Phase margin of the fast loop between the locked points, where a low nulling resistance ratio had left the least margin | at least 45 | 58.828 | deg | fast_passives_high cload=100p iload=0.0 | 58.828 | 58.828 | met |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner slow_cold_top`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.0096532 | mV | slow_cold_top | 0.0096532 | 0.0096532 | met |
-| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.0096532 | mV | slow_cold_top | 0.0096532 | 0.0096532 | met |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, typical corner (transistors) | at most 10 | 0.009653 | mV | slow_cold_top | 0.009653 | 0.009653 | met |
+| Output error from 0.95 V at mid-code, 50 and 500 uA, every corner (transistors) | at most 10 | 0.009653 | mV | slow_cold_top | 0.009653 | 0.009653 | met |
 
 regulator, `signoff sim bench/crossings.toml regulation --corner fast_hot_bottom`
 
@@ -160,16 +161,17 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0324 | V | slow_cold_top cload=100p code=31.0 | 1.0324 | 1.0324 | met |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | met |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 | 1.0133 | 1.0133 | missed |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 47.123 | mV | slow_cold_top cload=100p code=31.0 | 47.123 | 47.123 | met |
-| Highest output during and after a 10 us supply ramp into a 100 or 500 uA sink that falls linearly to zero below 0.2 V | at most 1.05 | 1.0544 | V | slow_cold_top cload=100p code=31.0 iload=100u | 1.0133 | 1.0544 | missed |
-| Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0145 | V | slow_cold_top cload=100p code=31.0 iresistor=500u | 1.0145 | 1.0145 | met |
+| Highest output during and after a 10 us supply ramp into a 100 or 500 uA sink that falls linearly to zero below 0.2 V | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=100u | 1.0133 | 1.0133 | met |
+| Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iresistor=500u | 1.0133 | 1.0133 | met |
 | Output at the end of the start-up run into the 500 uA sink, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=500u | 1.0133 | 1.0133 | missed |
 | Output at the end of the start-up run into the resistor that draws 500 uA, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iresistor=500u | 1.0133 | 1.0133 | missed |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 25.67 | us | slow_cold_top cload=100p code=31.0 iload=500u | 25.55 | 25.67 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 25.51 | us | slow_cold_top cload=100p code=31.0 iresistor=500u | 25.51 | 25.51 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 24.41 | us | slow_cold_top cload=100p code=31.0 | 24.41 | 24.41 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 25.67 | us | slow_cold_top cload=100p code=31.0 iload=500u | 25.51 | 25.67 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 25.63 | us | slow_cold_top cload=100p code=31.0 iresistor=500u | 25.63 | 25.63 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 24.67 | us | slow_cold_top cload=100p code=31.0 | 24.67 | 24.67 | met |
+| Highest output during and after a 10 us supply ramp into a 50 to 250 uA sink that falls linearly to zero below 0.2 V, 100 pF, at a 2.5 ns maximum step | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0 tmax=2.5n | 1.0133 | 1.0133 | met |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner fast_hot_bottom --at code=31 --at cload=100p`
 
@@ -182,9 +184,10 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner fast_hot_bottom --at
 | Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 iresistor=500u | 1.013 | 1.013 | met |
 | Output at the end of the start-up run into the 500 uA sink, mid-code | at least 0.94, at most 0.96 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 iload=500u | 1.013 | 1.013 | missed |
 | Output at the end of the start-up run into the resistor that draws 500 uA, mid-code | at least 0.94, at most 0.96 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 iresistor=500u | 1.013 | 1.013 | missed |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 17.594 | us | fast_hot_bottom cload=100p code=31.0 iload=500u | 17.514 | 17.594 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 17.594 | us | fast_hot_bottom cload=100p code=31.0 iresistor=500u | 17.594 | 17.594 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 16.911 | us | fast_hot_bottom cload=100p code=31.0 | 16.911 | 16.911 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 18.277 | us | fast_hot_bottom cload=100p code=31.0 iload=500u | 18.178 | 18.277 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 18.257 | us | fast_hot_bottom cload=100p code=31.0 iresistor=500u | 18.257 | 18.257 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 17.895 | us | fast_hot_bottom cload=100p code=31.0 | 17.895 | 17.895 | met |
+| Highest output during and after a 10 us supply ramp into a 50 to 250 uA sink that falls linearly to zero below 0.2 V, 100 pF, at a 2.5 ns maximum step | at most 1.05 | 1.013 | V | fast_hot_bottom cload=100p code=31.0 iload=50u iresistor=0 tmax=2.5n | 1.013 | 1.013 | met |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --at code=31 --at cload=100p`
 
@@ -197,21 +200,39 @@ nr_bias, `signoff sim bench/crossings.toml startup --corner slow_passives_low --
 | Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0133 | V | slow_passives_low cload=100p code=31.0 iresistor=500u | 1.0133 | 1.0133 | met |
 | Output at the end of the start-up run into the 500 uA sink, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_passives_low cload=100p code=31.0 iload=500u | 1.0133 | 1.0133 | missed |
 | Output at the end of the start-up run into the resistor that draws 500 uA, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_passives_low cload=100p code=31.0 iresistor=500u | 1.0133 | 1.0133 | missed |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 22.182 | us | slow_passives_low cload=100p code=31.0 iload=500u | 21.975 | 22.182 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 22.25 | us | slow_passives_low cload=100p code=31.0 iresistor=500u | 22.25 | 22.25 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 21.702 | us | slow_passives_low cload=100p code=31.0 | 21.702 | 21.702 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 22.168 | us | slow_passives_low cload=100p code=31.0 iload=500u | 21.055 | 22.168 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 22.016 | us | slow_passives_low cload=100p code=31.0 iresistor=500u | 22.016 | 22.016 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 21.927 | us | slow_passives_low cload=100p code=31.0 | 21.927 | 21.927 | met |
+| Highest output during and after a 10 us supply ramp into a 50 to 250 uA sink that falls linearly to zero below 0.2 V, 100 pF, at a 2.5 ns maximum step | at most 1.05 | 1.0133 | V | slow_passives_low cload=100p code=31.0 iload=50u iresistor=0 tmax=2.5n | 1.0133 | 1.0133 | met |
 
 nr_bias, `signoff sim bench/crossings.toml startup --corner fast_passives_high --at code=31 --at cload=100p`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0204 | V | fast_passives_high cload=100p code=31.0 | 1.0204 | 1.0204 | met |
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0129 | V | fast_passives_high cload=100p code=31.0 | 1.0129 | 1.0129 | met |
 | Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0129 | V | fast_passives_high cload=100p code=31.0 | 1.0129 | 1.0129 | missed |
 | Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 59.387 | mV | fast_passives_high cload=100p code=31.0 | 59.387 | 59.387 | met |
-| Highest output during and after a 10 us supply ramp into a 100 or 500 uA sink that falls linearly to zero below 0.2 V | at most 1.05 | 1.0275 | V | fast_passives_high cload=100p code=31.0 iload=100u | 1.0261 | 1.0275 | met |
-| Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0255 | V | fast_passives_high cload=100p code=31.0 iresistor=500u | 1.0255 | 1.0255 | met |
+| Highest output during and after a 10 us supply ramp into a 100 or 500 uA sink that falls linearly to zero below 0.2 V | at most 1.05 | 1.0129 | V | fast_passives_high cload=100p code=31.0 iload=100u | 1.0129 | 1.0129 | met |
+| Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0129 | V | fast_passives_high cload=100p code=31.0 iresistor=500u | 1.0129 | 1.0129 | met |
 | Output at the end of the start-up run into the 500 uA sink, mid-code | at least 0.94, at most 0.96 | 1.0129 | V | fast_passives_high cload=100p code=31.0 iload=500u | 1.0129 | 1.0129 | missed |
 | Output at the end of the start-up run into the resistor that draws 500 uA, mid-code | at least 0.94, at most 0.96 | 1.0129 | V | fast_passives_high cload=100p code=31.0 iresistor=500u | 1.0129 | 1.0129 | missed |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 19.97 | us | fast_passives_high cload=100p code=31.0 iload=500u | 19.41 | 19.97 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 19.89 | us | fast_passives_high cload=100p code=31.0 iresistor=500u | 19.89 | 19.89 | met |
-| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 18.79 | us | fast_passives_high cload=100p code=31.0 | 18.79 | 18.79 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 21.53 | us | fast_passives_high cload=100p code=31.0 iload=500u | 21.27 | 21.53 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 21.51 | us | fast_passives_high cload=100p code=31.0 iresistor=500u | 21.51 | 21.51 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 20.35 | us | fast_passives_high cload=100p code=31.0 | 20.35 | 20.35 | met |
+| Highest output during and after a 10 us supply ramp into a 50 to 250 uA sink that falls linearly to zero below 0.2 V, 100 pF, at a 2.5 ns maximum step | at most 1.05 |  | V |  |  |  | not measured |
+
+nr_bias, `signoff sim bench/crossings.toml startup --corner slow_cold_top --at code=16,31 --at cload=100p --at iload=50u,100u,150u,250u --at iresistor=0 --at tmax=2.5n -j 4`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Highest output during and after a 10 us supply ramp | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.9523 | 1.0133 | met |
+| Output at the end of the start-up run, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.94999 | 1.0133 | missed |
+| Voltage across the beta-multiplier resistor after the supply ramp; the zero-current state gives well under 1 mV | at least 10 | 47.123 | mV | slow_cold_top cload=100p code=16.0 iload=50u iresistor=0.0 tmax=2.5n | 47.123 | 47.123 | met |
+| Highest output during and after a 10 us supply ramp into a 100 or 500 uA sink that falls linearly to zero below 0.2 V | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.9523 | 1.0133 | met |
+| Highest output during and after a 10 us supply ramp into a resistor that draws 500 uA at the code's output | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.9523 | 1.0133 | met |
+| Output at the end of the start-up run into the 500 uA sink, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.94999 | 1.0133 | missed |
+| Output at the end of the start-up run into the resistor that draws 500 uA, mid-code | at least 0.94, at most 0.96 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.94999 | 1.0133 | missed |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the 100 or 500 uA sink | at most 30 | 25.494 | us | slow_cold_top cload=100p code=31.0 iload=100u iresistor=0.0 tmax=2.5n | 22.566 | 25.494 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value, into the resistor that draws 500 uA | at most 30 | 25.494 | us | slow_cold_top cload=100p code=31.0 iload=100u iresistor=0.0 tmax=2.5n | 22.566 | 25.494 | met |
+| Time from the start of the 10 us supply ramp until the output stays within 2 mV of its final value | at most 30 | 25.494 | us | slow_cold_top cload=100p code=31.0 iload=100u iresistor=0.0 tmax=2.5n | 22.566 | 25.494 | met |
+| Highest output during and after a 10 us supply ramp into a 50 to 250 uA sink that falls linearly to zero below 0.2 V, 100 pF, at a 2.5 ns maximum step | at most 1.05 | 1.0133 | V | slow_cold_top cload=100p code=31.0 iload=50u iresistor=0.0 tmax=2.5n | 0.9523 | 1.0133 | met |

@@ -355,12 +355,61 @@ at 1.14 V read -30.2 mV against at least 50 mV. With the change, code 16 at the 
 point fell into it at 20 ns and not at 10 or 5 ns (0.966 and 0.962 V), and code 31 at 5 ns did
 not (1.0133 V, 29.2 us). So the change left those start-ups on the edge of the limit cycle, where
 the step decides which way they go, and the deck would need a 5 ns step at the three corners for
-its rows to be read. The change was left out. It is the first
-attempt judged at a converged step, and the case stays open in the pending list.
+its rows to be read. The change was left out. It is the first attempt judged at a converged step.
 
-The start-up deck's own step stays at 20 ns. Halving it moved the highest start-up peak of the
-typical corner from 1.0290 to 1.0294 V (0 pF, code 31, 100 uA sink) and that of the slow corner
-from 1.0162 to 1.0160 V (100 pF, code 31, 100 uA sink), in `signoff sim signoff/north_rail.toml
-startup` runs on commit 4446798. At the fast corner the loaded code-31 points read 1.0130 V at
-both steps, but the corner's highest peak, 1.0146 V with no load at 100 pF and code 31, was not
-rerun at 10 ns, so that check is not done.
+A second series of diagnostic decks, again with devices inserted into the extracted netlist of
+309807b, ran with signoff's own spiceinit, so their figures match `signoff sim`. The unchanged
+netlist read 1.054 V at 1.5 V and 1.016 V at 1.15 V, code 31 and 20 ns, as the signoff runs do.
+All had 100 pF and the 100 uA sink, at ss and 0 C.
+
+| Change | 1.5 V, code 16, 2.5 ns | 1.5 V, code 31, 2.5 ns | 1.15 V, code 31 |
+|---|---|---|---|
+| XM10 on its own diode and sink | stopped before the end | stopped before the end | 1.134 V at 20 and 5 ns, 1.013 V at 10 ns |
+| the same with 0.5 pF from the diode's gate to vss | 0.953 V | 1.0133 V | 1.0133 V at 20, 10 and 5 ns |
+| vset parked at vref while start is high | 1.234 V | 1.357 V | 1.017 V at 20 ns |
+| vset held within an lvt Vgs of vout until pull_on (in nr_fast) | 0.972 V at 20 ns | 1.017 V at 20 ns | 1.087 V at 20 ns |
+
+Without the capacitor vcas came up late at 1.15 V, from 0.33 V at 10 us to 0.79 V at 13 us, cas2
+lifted vset through Cc in the same way, and the rail fell into the fast loop's limit cycle. With
+0.5 pF the diode's gate lags the ramp, so XM9V conducts with the cell, and its charging current is
+at most about a third of XM8V's 0.21 uA. The park switch (W 2 L 0.5) let vset rise from 0.56 to
+0.86 V before start fell (1.5 V, code 31, 20 ns).
+
+The second was built and drawn, and is the second attempt judged at a converged step: XM10 now
+mirrors XM9V, which has its own 0.21 uA (XM8V with the cascode XM8CV) and XCV, 0.5 pF to vss. XCP
+still brings pbias and the PMOS cascodes up on the ramp. It adds 0.21 uA and four devices. DRC and
+LVS are clean, and nr_ota is 244.4 by 288.2 um, 5.5 um narrower than before, since the cascode-bias
+devices are now drawn as two plain chains, XM9 alone and XM9V with XM10 on a shared vdd strip,
+without the end dummies of the old island. `make crossings` on commit 34d8cc6 reads, for the row
+startup_peak_converged (2.5 ns):
+
+| Sink | Code 16 | Code 31 |
+|---|---|---|
+| 50 uA | 0.955 V | 1.0133 V |
+| 100 uA | 0.952 V | 1.0133 V |
+| 150 uA | 0.953 V | 1.0133 V |
+| 250 uA | 0.957 V | 1.0133 V |
+
+In the clean-clone CI run on commit de795a3 every start-up peak at the three corners is at most
+the code-31 final output, 1.0133 V, against up to 1.029 V before, and the start-up time at the
+slow corner is at most 29.44 us (100 pF, code 31, 500 uA sink) against 29.1 us before, 0.56 us
+inside the limit, since the rail now reaches its final output from below. The change costs margin
+elsewhere, each row still met: the restart peak at the fast corner rose from 1.038 to 1.044 V
+(100 pF, code 31), the fast loop's least phase margin from 53.9 to 50.5 deg (fast, 50 uA, 100 pF)
+and with no load from 53.5 to 51.2 deg, the slow loop's from 69.7 to 66.3 deg, the OTA's supply
+coupling from -58.0 to -57.3 dB (fast), and the quiescent current from 33.6 to 33.8 uA, a change
+under a tenth of the stretch row's figure. At the fast, hot, 1.15 V crossing the fast loop's margin
+went from 50.8 to 47.9 deg (no load, 100 pF; `signoff sim bench/crossings.toml loop_fast` on
+3edec9e and 34d8cc6), and on the schematic from 50.8 to 48.5 deg, so the loss is in the circuit,
+not the drawing. Two schematic diagnostics of it were run and neither was built: XM8CV at W 0.42
+read 49.0 deg, and XM8V without a cascode 47.9 deg. The cause of the loss is not isolated.
+
+The start-up deck's own step stays at 20 ns. On this netlist the highest start-up peak at every
+corner is the code-31 final output, which the rail reaches from below, and halving the step to 10 ns
+(`signoff sim signoff/north_rail.toml startup --at tmax=10n` on commit 34d8cc6) moved each corner's
+largest overshoot by under 0.1 mV: typical, 0 pF, code 16, 500 uA sink, 0.98973 to 0.98966 V (code
+31 with the 100 and 500 uA sinks stays at 1.0133 V); slow, 100 pF, code 31, 500 uA sink, 1.01332 V
+at 20 and at 10 ns (start-up 29.44 us at both); fast, 100 pF, code 16, 500 uA sink, 0.95474 to
+0.95468 V. The 20 ns figures of the typical and fast corners come from `signoff sim
+signoff/north_rail.toml startup` runs on the same commit, that of the slow corner from the
+clean-clone CI run.
